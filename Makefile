@@ -1,0 +1,43 @@
+# Woodamp: build, simulate and sign off.
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/woodamp.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SEED ?= 7
+CHANNEL_RUNS := build/signoff/woodamp.sim.channel/spec/channel
+
+.PHONY: build typ corners mc wake test clean
+
+build: build/mems.osdi build/cosim/seq_cosim.so
+
+build/mems.osdi: benches/mems.va
+	mkdir -p build
+	openvaf $< -o $@
+
+# Verilator turns the sequencer into a library that d_cosim loads.
+build/cosim/seq_cosim.so: benches/seq_cosim.v rtl/sequencer.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../benches/seq_cosim.v ../../rtl/sequencer.sv > vlnggen.log 2>&1 \
+		|| { tail -30 vlnggen.log; exit 1; }
+	test -f $@
+
+typ: build
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	$(PYTHON) tools/plot_channel.py $(CHANNEL_RUNS)/tt/wave.txt build/channel_typ.png
+
+corners: build
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt,ss_cold,ff_hot
+
+mc: build
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 4 --seed $(SEED)
+
+wake: build
+	$(SIGNOFF) sim $(CONFIG) wake --corner ss_cold
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,182 @@
+gain_ac: gain-stage loop gains with the loops broken at the OTA inputs and at the CMFB control node
+
+* supplies and references
+vsup vsupply 0 {vdd}
+rsup vsupply vdd 10
+vvb vbsrc 0 {vb}
+rvb vbsrc vb 1k
+vvm vmsrc 0 {vb/2}
+rvm vmsrc vm 1k
+ibias vdd ibias 0.5u
+cibias ibias 0 1p
+vc2v c2v 0 {vb/2}
+rc2v c2v in 1k
+
+* switch states, set per configuration below
+vaz az 0 0
+vref ref 0 0
+vforce force 0 0
+vclamp clamp 0 {vdd}
+vconn conn 0 0
+
+.include "cells/gain_stage.spice"
+
+* derivative as the source, core split at its three loop nodes
+xder vdd 0 in vm clamp conn yp yn derivative
+xgain vdd 0 ibias yp yn vb az ref force outp outn vdd 0 0 0 0
++ gate1 gate2 sum1 sum2 cmgate cmc cmref gain_stage_core
+
+* Tian probes: a voltage and a current run at each break give the return ratio with the
+* loading of the break included
+vinj1 gate1 sum1 dc 0 ac 0
+vinj2 gate2 sum2 dc 0 ac 0
+iinj1 0 gate1 dc 0 ac 0
+iinj2 0 gate2 dc 0 ac 0
+vinjcm cmgate cmc dc 0 ac 0
+iinjcm 0 cmgate dc 0 ac 0
+
+* DC-only paths for nodes that the switches leave floating
+* The inductors set the autozero operating point and open above a few Hz.
+lsum1 outn sum1 1e12
+lsum2 outp sum2 1e12
+lyp yp vm 1e12
+lyn yn vm 1e12
+bcm cmdc 0 v=v(cmref) + 10*((v(outp)+v(outn))/2 - v(vb))
+lcm cmdc cmc 1e12
+
+* plates, 0.495 pF to the mass plus routing
+cplate1 outp 0 0.8p
+cplate2 outn 0 0.8p
+
+.control
+save all
+op
+let supply = v(vdd)
+set supply = $&supply
+* supply current including the 0.5 uA drawn through ibias
+let idd = -i(vsup)*1e6
+set idd_ua = $&idd
+
+* autozero: unity feedback, plates off
+alter vaz dc = $supply
+alter cplate1 = 1f
+alter cplate2 = 1f
+alter @vinj1[acmag] = 1
+alter @vinj2[acmag] = 1
+alter @vinj2[acphase] = 180
+ac dec 40 100 1g
+let a1 = (v(gate1) - v(gate2))/2
+let b1 = -(i(vinj1) - i(vinj2))/2
+set pv = $curplot
+alter @vinj1[acmag] = 0
+alter @vinj2[acmag] = 0
+alter @iinj1[acmag] = 1
+alter @iinj2[acmag] = 1
+alter @iinj2[acphase] = 180
+ac dec 40 100 1g
+let c2 = (v(gate1) - v(gate2))/2
+let loop = {$pv}.a1/({$pv}.a1*{$pv}.a1 + {$pv}.b1*c2) - 1
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+meas ac fu_az when loopdb=0
+meas ac ph_az find loopph at=fu_az
+let pm = 180 + ph_az
+set pm_az_deg = $&pm
+alter @iinj1[acmag] = 0
+alter @iinj2[acmag] = 0
+
+* amplify: Y on X and the C2V output, plates off
+alter vaz dc = 0
+alter vclamp dc = 0
+alter vconn dc = $supply
+alter @vinj1[acmag] = 1
+alter @vinj2[acmag] = 1
+alter @vinj2[acphase] = 180
+ac dec 40 100 1g
+let gain = db((v(outp) - v(outn))/(v(gate1) - v(gate2)))
+meas ac gain_ota find gain at=100
+set gain_db = $&gain_ota
+let a1 = (v(gate1) - v(gate2))/2
+let b1 = -(i(vinj1) - i(vinj2))/2
+set pv = $curplot
+alter @vinj1[acmag] = 0
+alter @vinj2[acmag] = 0
+alter @iinj1[acmag] = 1
+alter @iinj2[acmag] = 1
+alter @iinj2[acphase] = 180
+ac dec 40 100 1g
+let c2 = (v(gate1) - v(gate2))/2
+let loop = {$pv}.a1/({$pv}.a1*{$pv}.a1 + {$pv}.b1*c2) - 1
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+meas ac fu_amp when loopdb=0
+meas ac ph_amp find loopph at=fu_amp
+let pm = 180 + ph_amp
+set pm_amp_deg = $&pm
+alter @iinj1[acmag] = 0
+alter @iinj2[acmag] = 0
+
+* hold: Y floating, plates on the outputs
+alter vclamp dc = $supply
+alter vconn dc = 0
+alter cplate1 = 0.8p
+alter cplate2 = 0.8p
+alter @vinj1[acmag] = 1
+alter @vinj2[acmag] = 1
+alter @vinj2[acphase] = 180
+ac dec 40 100 1g
+let a1 = (v(gate1) - v(gate2))/2
+let b1 = -(i(vinj1) - i(vinj2))/2
+set pv = $curplot
+alter @vinj1[acmag] = 0
+alter @vinj2[acmag] = 0
+alter @iinj1[acmag] = 1
+alter @iinj2[acmag] = 1
+alter @iinj2[acphase] = 180
+ac dec 40 100 1g
+let c2 = (v(gate1) - v(gate2))/2
+let loop = {$pv}.a1/({$pv}.a1*{$pv}.a1 + {$pv}.b1*c2) - 1
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+meas ac fu_hold when loopdb=0
+meas ac ph_hold find loopph at=fu_hold
+let pm = 180 + ph_hold
+set pm_hold_deg = $&pm
+alter @iinj1[acmag] = 0
+alter @iinj2[acmag] = 0
+
+* CMFB loop in hold
+alter @vinjcm[acmag] = 1
+ac dec 40 100 1g
+let a1 = v(cmgate)
+let b1 = -i(vinjcm)
+set pv = $curplot
+alter @vinjcm[acmag] = 0
+alter @iinjcm[acmag] = 1
+ac dec 40 100 1g
+let c2 = v(cmgate)
+let loop = {$pv}.a1/({$pv}.a1*{$pv}.a1 + {$pv}.b1*c2) - 1
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+meas ac fu_cm when loopdb=0
+meas ac ph_cm find loopph at=fu_cm
+let pm = 180 + ph_cm
+set pm_cm_deg = $&pm
+
+* worst differential phase margin
+let worst = $pm_az_deg
+if $pm_amp_deg < worst
+  let worst = $pm_amp_deg
+end
+if $pm_hold_deg < worst
+  let worst = $pm_hold_deg
+end
+echo "pm_deg = $&worst"
+echo "pm_hold_deg = $pm_hold_deg"
+echo "pm_amp_deg = $pm_amp_deg"
+echo "pm_az_deg = $pm_az_deg"
+echo "pm_cm_deg = $pm_cm_deg"
+echo "gain_db = $gain_db"
+echo "idd_ua = $idd_ua"
+.endc
+.end

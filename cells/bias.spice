@@ -1,0 +1,75 @@
+* bias: beta-multiplier current reference, Vm buffer and quiet vmq
+.subckt bias vdd vss vb pd vm vmq ib_c2v ib_gx ib_gy ib_gz
+
+* pd inverter, minimum size
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* reference core, 0.25 uA a branch
+* W/L of 2 and 8 keep the pair in weak inversion, K = 4
+xn1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn2 vp vn ns vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* about 150 kOhm, sets I = n Vt ln(K) / R
+xrref ns vss vss sky130_fd_pr__res_high_po w=0.35 l=156
+* L = 4 so that the outputs track the core over 1 V of drain swing
+xp1 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp2 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* wire load estimate
+cvp vp vss 20f
+* wire load estimate
+cvn vn vss 10f
+
+* start-up
+* kill starts low after power-up or pd, and st then drives current from vp into vn until the
+* kill mirror has charged xck. The circuit then draws no current, so it arms only at those two events.
+xsa sa pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsb st kill sa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* weak, it only holds st low once xsb is off
+xsd st vn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* source on vn, so it turns off by itself once vn rises
+xsi vp st vn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* a quarter of a branch, charges kill in a few microseconds
+xsk kill vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xck kill vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* power-down clamps
+xpvp vp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpvn vn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpst st pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpkl kill pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpvm vm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* current outputs, 0.5 uA, twice a core branch
+xo1 ib_c2v vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xo2 ib_gx vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xo3 ib_gy vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xo4 ib_gz vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* VB/2 divider, its own resistance and cvmq make the vmq filter
+* n-well on vb, so that VB ahead of vdd forward-biases no junction
+* W = 2 keeps its on resistance under 0.2 % of the divider
+xdsw vbs pd vb vb sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 1.2 MOhm each, 0.5 uA from VB and 600 kOhm behind cvmq
+xrtop vbs vmq vss sky130_fd_pr__res_high_po w=0.35 l=1320
+xrbot vmq vss vss sky130_fd_pr__res_high_po w=0.35 l=1320
+* 6 pF, 3.6 us with the divider. A slower filter would be quieter but miss the start-up time.
+xcvmq vmq vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+
+* Vm buffer, 0.5 uA tail and 0.5 uA output
+xbt tail vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* low-Vt pair in weak inversion, leaves the tail 0.3 V at ss_cold and 1.62 V
+* vm drives the diode side, so x rises and the sink turns on when vm is high
+xb1 dd vm tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xb2 x vmq tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xb3 dd dd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xb4 x dd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 2 MOhm limits the gain at x, so that its pole stays above the loop crossover
+xrx x dd vss sky130_fd_pr__res_high_po w=0.35 l=2200
+* sink, twice xb3, it pulls hard when the plates kick vm up
+xb6 vm x vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* class-A source, it sets how fast vm first charges
+xb7 vm vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 6 pF decoupling, the plate kick is about 75 mV and back within 1 mV in two ticks
+xcvm vm vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+
+.ends bias

@@ -1,0 +1,127 @@
+* gain_stage: fully differential derivative-gain stage with autozero and switched-capacitor CMFB
+* The core is split at the OTA inputs and at the CMFB control node so that gain_ac can break each loop.
+.subckt gain_stage_core vdd vss ibias inp inn vb az ref force outp outn trim4 trim3 trim2 trim1 trim0
++ gate1 gate2 sum1 sum2 cmgate cmc cmref
+
+* bias mirror
+xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 1.7 uA tail
+xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=2 as=0.899 ad=0.899 ps=6.78 pd=6.78
+* unit width at double length, 0.25 uA
+xrepn cmref ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Same width as a load and scaled in length, because narrow pfets carry far more current per W/L.
+* L 5.1 puts cmref on the load gate at 0.26 against 0.75 uA.
+xrepp cmref cmref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=5.1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* cascode bias
+* The diode sits on the tail, so casb tracks VB and the input pair keeps its Vds at every corner.
+* 0.2 uA, taken out of the tail
+xcasi casb cmref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* weak diode, about 0.15 V above a cascode Vgs
+xcasd casb casb tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* input pair and cascodes
+* weak inversion, gm near 17 uS at 0.75 uA
+xin1 d1 gate1 tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xin2 d2 gate2 tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcas1 outn casb d1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcas2 outp casb d2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* loads
+* long, so gds stays low with 0.22 V across at 1.4 V out and 1.62 V
+xload1 outn cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xload2 outp cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* input and feedback capacitors
+* 1 pF, sets alpha with the derivative's 1 pF
+xc1 sum1 inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2 sum2 inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* 30 fF, set in kd_tran for kd = 8 with alpha, finite gain and the input parasitics
+xcf1 sum1 outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xcf2 sum2 outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+
+* autozero
+* lvt pfets, because a regular pfet has under 0.2 V of overdrive at 1.2 V and ss_cold
+xaz1 sum1 nazf outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xaz2 sum2 nazf outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* autozero also closes during force
+xnorp1 norm az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnorp2 nazf force norm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnorn1 nazf az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnorn2 nazf force vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* force
+xfinvp forceb force vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xfinvn forceb force vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xforce1 outn forceb vb vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xforce2 outp forceb vb vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* the control node sits near 0.7 V, so an nfet passes it
+xforcecm cmc force cmref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* CMFB sense capacitors
+* 20 fF each, small because every fF on the outputs slows the amplify phase
+xcs1 outn cmc sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+xcs2 outp cmc sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+
+* CMFB refresh capacitors, charged to VB and cmref outside ref
+* 150 fF keeps the switch charge error of the stored level to a few mV. They reach the outputs
+* only in reset phases, where the plates dominate the load anyway.
+xcr1 ref1t ref1b sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcr2 ref2t ref2b sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xrefinvp refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xrefinvn refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Minimum regular pfets on the top plates, because lvt ones carry five times the channel charge
+* and ref leaves four ticks to settle even at ss_cold.
+xr1out ref1t refb outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xr1vb ref1t ref vb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xr1cmc ref1b ref cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xr1ref ref1b refb cmref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xr2out ref2t refb outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xr2vb ref2t ref vb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xr2cmc ref2b ref cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xr2ref ref2b refb cmref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Dummy on the control node, driven the other way. Without it the two ref switches leave about
+* 0.6 fC on cmc at each edge, which the CM loop turns into 15 mV at the outputs.
+xrefdum cmc refb cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* offset trim
+* During autozero a set bit charges its gate node through an nfet to about vdd - Vth, and after
+* release a slow nfet drops it to 0, so the gate-drain overlap of its device moves charge onto
+* sum1. The gate never rises above VB + Vth, so the devices stay off and never load the
+* autozero loop. Bit 0 is the difference of 0.63 um on sum1 and 0.42 um on sum2, and the
+* 16-unit element on sum2 balances mid-code 10000.
+xazfp azf nazf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xazfn azf nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrset0 trim0 azf trg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrclr0 trg0 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrset1 trim1 azf trg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrclr1 trg1 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrset2 trim2 azf trg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrclr2 trg2 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrset3 trim3 azf trg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrclr3 trg3 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrset4 trim4 azf trg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrclr4 trg4 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrsetb vdd azf trgb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrclrb trgb nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtc0 sum1 trg0 vb vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 as=0.1827 ad=0.1827 ps=1.84 pd=1.84
+xtc1 sum1 trg1 vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtc2 sum1 trg2 vb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xtc3 sum1 trg3 vb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xtc4 sum1 trg4 vb vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+xtc0n sum2 trg0 vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtcb sum2 trgb vb vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+
+* wire load estimate
+cwsum1 sum1 vss 10f
+* wire load estimate
+cwsum2 sum2 vss 10f
+* wire load estimate
+cwcmc cmc vss 5f
+.ends gain_stage_core
+
+.subckt gain_stage vdd vss ibias inp inn vb az ref force outp outn trim4 trim3 trim2 trim1 trim0
+xcore vdd vss ibias inp inn vb az ref force outp outn trim4 trim3 trim2 trim1 trim0
++ sum1 sum2 sum1 sum2 cmc cmc cmref gain_stage_core
+.ends gain_stage

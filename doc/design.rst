@@ -1,0 +1,158 @@
+Woodamp design
+==============
+
+Woodamp damps a triaxial accelerometer whose proof mass rings with Q = 2000. Every sample period
+(33.3 us, 30 kHz) the shared C2V reads x, y and z in turn. After each read the axis's derivative
+block and gain stage form Vctrl = kd (S[n] - S[n-1]) with kd = 8, where S[n] is the correlated
+double-sampled C2V output of that axis, and the excitation block puts VB + Vctrl on plate 1 and
+VB - Vctrl on plate 2. The plates of an axis keep their Vctrl in every phase except the axis's own
+read, so the three axes are damped at the same time.
+
+Operating point
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply, temperature
+     - 1.62 to 1.98 V, -40 to 85 C, 1.8 V devices only
+   * - VB (from the testbench, 1 kOhm source)
+     - 1.2 V, held to 2 % over the corners, 20 pF on chip
+   * - Vm, vmq
+     - VB/2 from a poly divider; vm buffered for the plates and clamps, vmq filtered for the C2V input
+   * - Clock
+     - 2.16 MHz, 12 ticks a phase, six phases a period
+   * - Transducer
+     - C0 = 0.495 pF a plate, 4.5 fF/g a side, 15.45 nm/g, 5.4 fC/g read charge
+   * - C2V
+     - Cfb = 500 fF, 10.8 mV/g, inverting, output common mode 0.6 V
+   * - kd
+     - 8, with plates 1.0 to 1.4 V for Vctrl of +-0.2 V
+
+Sequencer
+---------
+
+The sequencer (rtl/sequencer.sv) counts ticks and phases and registers one 28-bit control
+vector. Each control line reaches its switches through a kit inverter, and every switch cell has
+its own enable inverter. Phases 0, 2 and 4 read x, y and z, and phases 1, 3 and 5 are the reset
+phases that follow them. In the table, R is an axis's read phase and D the reset phase after it,
+and a tick number is the tick at whose start the switch moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Signal
+     - Closed
+   * - 8a + 0
+     - g: plates to the gain-stage outputs
+     - from D.t3 to the next R.t0
+   * - 8a + 1
+     - m: both plates to vm
+     - R.t1 to R.t3
+   * - 8a + 2
+     - vb1: plate 1 to VB
+     - R.t5 (read step) to D.t2
+   * - 8a + 3
+     - vb2: plate 2 to VB
+     - D.t1 to D.t2
+   * - 8a + 4
+     - gnd2: plate 2 to ground
+     - R.t5 (read step) to D.t0
+   * - 8a + 5
+     - clamp: derivative node to vm
+     - R.t2 to R.t4 (baseline sample ends)
+   * - 8a + 6
+     - conn: derivative hold node joined
+     - R.t3 to R.t11 (signal sample ends)
+   * - 8a + 7
+     - az: gain-stage autozero
+     - R.t1 to R.t2
+   * - 24
+     - ref: CMFB refresh, every gain stage
+     - D.t0 to D.t2 of every reset phase
+   * - 25
+     - force: start-up state of the derivative and gain stages
+     - reset, power-down and the first period after release
+   * - 26
+     - gnd1: plate 1 to ground
+     - reset and power-down
+   * - 27
+     - rst: C2V reset
+     - every reset phase and ticks 0 and 1 of each read
+
+Plate 1 stays on VB from the read step through the VB ticks of the reset phase, since both
+connections are the same switch. After reset or power-down release the plates of every axis sit on
+VB for four periods. Each axis then takes its gain stage at its own D.t3, so no plate moves from
+VB to the gain stage on one edge. The CMFB refresh was moved from ticks 5 to 9 of the reset phase
+to ticks 0 to 2, where the C2V reset still holds the mass. It then shares switching instants with
+the plate reconnection, and a sample period of the channel run stays under 1000 time points.
+
+Derivative and gain stage
+-------------------------
+
+The derivative is passive and keeps its memory as charge, so there are no ping-pong holds to
+match. A 1 pF capacitor Cs couples the C2V output to node X. The gain stage's 1 pF input capacitor
+C1 joins its summing node to the hold node Y. In an axis's read:
+
+1. The gain stage is autozeroed at R.t1, which resets its feedback capacitors and stores its
+   offset.
+2. X is clamped to vm at R.t2, and at R.t3 Y, which has held vm + alpha S[n-1] since the last read,
+   joins it. C1 then delivers -C1 alpha S[n-1] to the summing node.
+3. The clamp opens at R.t4 (the baseline). The read step moves the C2V output by S[n], and X and Y
+   follow by alpha S[n], where alpha = Cs / (Cs + C1 + parasitics) is about 0.5.
+4. Y is released at R.t11, holding vm + alpha S[n] for the next period.
+
+The summing node has then received C1 alpha (S[n] - S[n-1]), and the feedback capacitor of about
+30 fF turns it into kd (S[n] - S[n-1]) at each output. Every switch's charge injection repeats
+each period and cancels in the difference. What remains is the autozero release and the stored
+offset. A dummy half with its Cs on vm gets the same switch charge, and the stage is pseudo-
+differential with its common mode held at VB by switched-capacitor CMFB. Outside its axis's window
+X floats and follows the C2V output, which does not disturb Y.
+
+The stage's output holds through the other five phases, because nothing touches the summing
+nodes. It drives the plates from D.t3 on, after they have been put on VB at D.t1 so that it moves
+them only by Vctrl.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Contents
+   * - c2v_core
+     - vdd vss mass out vmq rst ibias
+     - folded cascode with a pfet_01v8_lvt input pair, common-source second stage, Miller
+       compensation, 500 fF feedback, reset switch, extra compensation switched in during reset
+   * - bias
+     - vdd vss vb pd vm vmq ib_c2v ib_gx ib_gy ib_gz
+     - beta-multiplier reference with start-up and power-down, 0.5 uA outputs, Vm divider and
+       buffer, vmq filter
+   * - derivative
+     - vdd vss in vm clamp conn outp outn
+     - Cs, clamp and hold switches, signal and dummy halves
+   * - gain_stage
+     - vdd vss ibias inp inn vb az ref force outp outn trim4 ... trim0
+     - single-stage fully differential OTA, C1 and Cf, autozero, CMFB, start-up force, offset trim
+   * - excitation
+     - vdd vss vb vm gp gn g m vb1 vb2 gnd1 gnd2 p1 p2
+     - plate multiplexer, with matched drivers for the read step
+   * - tgate
+     - a b en vdd vss
+     - transmission gate with its own inverter
+
+The top level (cells/woodamp.spice) gives each group of blocks its own supply pin (bias, C2V, gain
+stages, switches), so that the testbench measures their currents apart. The gain stage takes its
+current from the bias block through an ibias pin, which the plan's port list leaves out.
+
+Trim
+----
+
+trim4 to trim0 is a 5-bit offset code for each axis. A set bit moves the gate-overlap charge of a
+small device onto one summing node at autozero release. The channel ties the code to 10000, which
+is balanced by a matched element on the other summing node.

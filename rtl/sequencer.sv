@@ -1,0 +1,144 @@
+// Six-phase read and damping sequencer of the Woodamp channel. The 2.16 MHz clock is
+// counted into ticks (12 a phase) and phases (6 a sample period): x, y and z are read in
+// phases 0, 2 and 4, and each read is followed by a reset phase in which the C2V is reset
+// and that axis's gain stage takes its plates again. After reset or power-down release the
+// plates sit at VB for HOLD_PERIODS periods. The first of them has no reads, and the
+// derivative and gain stages stay forced through it, so that every applied Vctrl comes from
+// settled samples.
+
+module sequencer #(
+    parameter int HOLD_PERIODS = 4
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        pd,
+    output logic [27:0] ctl
+);
+
+    // per-axis switches at bits 8a to 8a+7, shared ones above
+    localparam int G = 0, M = 1, VB1 = 2, VB2 = 3, GND2 = 4, CLAMP = 5, CONN = 6, AZ = 7;
+    localparam int AXIS_BITS = 8;
+    localparam int REF = 24, FORCE = 25, GND1 = 26, C2V_RST = 27;
+
+    logic [1:0]  pd_sync;
+    logic        running;
+    logic [3:0]  tick, tick_next;
+    logic [2:0]  phase, phase_next;
+    logic [2:0]  held, held_next;
+    logic [27:0] ctl_next, ctl_reset;
+
+    // power-down synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) pd_sync <= 2'b11;
+        else pd_sync <= {pd_sync[0], pd};
+    end
+    assign running = !pd_sync[1];
+
+    // tick, phase and hold-off counters
+    always_comb begin
+        tick_next = tick + 4'd1;
+        phase_next = phase;
+        held_next = held;
+        if (!running) begin
+            tick_next = '0;
+            phase_next = '0;
+            held_next = '0;
+        end else if (tick == 4'd11) begin
+            tick_next = '0;
+            phase_next = phase + 3'd1;
+            if (phase == 3'd5) begin
+                phase_next = '0;
+                if (held != 3'(HOLD_PERIODS + 1)) held_next = held + 3'd1;
+            end
+        end
+    end
+
+    // switch pattern of the tick entered at this edge
+    always_comb begin
+        logic read, after, hold_off;
+        ctl_next = '0;
+        for (int a = 0; a < 3; a++) begin
+            read = phase_next == 3'(2 * a);
+            after = phase_next == 3'(2 * a + 1);
+            // Each axis leaves VB for its gain stage at its own D.t3, so no plate moves from VB to the gain stage on one edge.
+            hold_off = held_next < 3'(HOLD_PERIODS)
+                || (held_next == 3'(HOLD_PERIODS) && (phase_next < 3'(2 * a + 1) || (after && tick_next < 4'd3)));
+            if (running && held_next == '0) begin
+                // first period: no reads, plates on VB after one open tick, so that no plate goes
+                // straight from ground to VB
+                if (!(phase_next == '0 && tick_next < 4'd2)) begin
+                    ctl_next[AXIS_BITS * a + VB1] = 1'b1;
+                    ctl_next[AXIS_BITS * a + VB2] = 1'b1;
+                end
+            end else if (running) begin
+                // plates on the gain stage, or on VB while held off
+                if (!(read || (after && tick_next < 4'd3))) begin
+                    if (hold_off) begin
+                        ctl_next[AXIS_BITS * a + VB1] = 1'b1;
+                        ctl_next[AXIS_BITS * a + VB2] = 1'b1;
+                    end else begin
+                        ctl_next[AXIS_BITS * a + G] = 1'b1;
+                    end
+                end
+
+                // read excitation
+                if (read && tick_next >= 4'd1 && tick_next < 4'd3) ctl_next[AXIS_BITS * a + M] = 1'b1;
+                if (read && tick_next >= 4'd5) begin
+                    ctl_next[AXIS_BITS * a + VB1] = 1'b1;
+                    ctl_next[AXIS_BITS * a + GND2] = 1'b1;
+                end
+                if (after && tick_next < 4'd2) ctl_next[AXIS_BITS * a + VB1] = 1'b1;
+                if (after && tick_next == 4'd1) ctl_next[AXIS_BITS * a + VB2] = 1'b1;
+            end else begin
+                ctl_next[AXIS_BITS * a + GND2] = 1'b1;
+            end
+
+            // derivative and gain stage
+            if (!running || held_next == '0) begin
+                ctl_next[AXIS_BITS * a + AZ] = 1'b1;
+                ctl_next[AXIS_BITS * a + CLAMP] = 1'b1;
+                ctl_next[AXIS_BITS * a + CONN] = 1'b1;
+            end else begin
+                if (read && tick_next == 4'd1) ctl_next[AXIS_BITS * a + AZ] = 1'b1;
+                if (read && tick_next >= 4'd2 && tick_next < 4'd4) ctl_next[AXIS_BITS * a + CLAMP] = 1'b1;
+                if (read && tick_next >= 4'd3 && tick_next < 4'd11) ctl_next[AXIS_BITS * a + CONN] = 1'b1;
+            end
+        end
+
+        // CMFB refresh shares the reset phase's first switching instants, while the C2V reset holds the mass.
+        ctl_next[REF] = running && held_next != '0 && phase_next[0] && tick_next < 4'd2;
+        ctl_next[FORCE] = !running || held_next == '0;
+        ctl_next[GND1] = !running;
+        // C2V reset: every reset phase and the first two ticks of each read
+        ctl_next[C2V_RST] = !running || held_next == '0 || phase_next[0] || tick_next < 4'd2;
+    end
+
+    // reset state, as at power-down: plates on vss, every stage forced, C2V in reset
+    always_comb begin
+        ctl_reset = '0;
+        for (int a = 0; a < 3; a++) begin
+            ctl_reset[AXIS_BITS * a + GND2] = 1'b1;
+            ctl_reset[AXIS_BITS * a + AZ] = 1'b1;
+            ctl_reset[AXIS_BITS * a + CLAMP] = 1'b1;
+            ctl_reset[AXIS_BITS * a + CONN] = 1'b1;
+        end
+        ctl_reset[FORCE] = 1'b1;
+        ctl_reset[GND1] = 1'b1;
+        ctl_reset[C2V_RST] = 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tick <= '0;
+            phase <= '0;
+            held <= '0;
+            ctl <= ctl_reset;
+        end else begin
+            tick <= tick_next;
+            phase <= phase_next;
+            held <= held_next;
+            ctl <= ctl_next;
+        end
+    end
+
+endmodule
