@@ -14,11 +14,11 @@ build/mems.osdi: benches/mems.va
 	mkdir -p build
 	openvaf $< -o $@
 
-# Verilator turns the sequencer into a library that d_cosim loads.
+# Verilator turns the sequencer and its clock into a library that d_cosim loads.
 build/cosim/seq_cosim.so: benches/seq_cosim.v rtl/sequencer.sv
 	rm -rf build/cosim
 	mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen ../../benches/seq_cosim.v ../../rtl/sequencer.sv > vlnggen.log 2>&1 \
+	cd build/cosim && ngspice vlnggen -- --timing ../../benches/seq_cosim.v ../../rtl/sequencer.sv > vlnggen.log 2>&1 \
 		|| { tail -30 vlnggen.log; exit 1; }
 	test -f $@
 

@@ -20,9 +20,9 @@ sys.path.insert(0, str(ROOT))
 
 from woodamp import envelope, waveform  # noqa: E402
 
-TICK = 1 / 2.16e6
+TICK = 2 * 231.481e-9
 PERIOD = 72 * TICK
-FIRST_EDGE = TICK / 2
+FIRST_EDGE = 0.01e-9
 RELEASE = 40e-6
 WAKE = 60e-6
 STEP_PERIOD = 8
@@ -100,11 +100,8 @@ def deck(mode, periods, corner):
         f"vpd pd 0 {power_down}",
         "apins [pd rstn] [d_pd d_rstn] pins",
         f".model pins adc_bridge in_low={vdd * 0.3:.4g} in_high={vdd * 0.7:.4g} rise_delay=1n fall_delay=1n",
-        "* the 2.16 MHz clock is a digital oscillator, so its edges stay off the analog time axis",
-        "vclkctl clkctl 0 0",
-        "aclock clkctl d_clk clock",
-        f".model clock d_osc cntl_array=[-1 1] freq_array=[{1 / TICK:.6g} {1 / TICK:.6g}] duty_cycle=0.5 init_phase=0 rise_delay=1e-10 fall_delay=1e-10",
-        f"aseq [d_clk d_pd d_rstn] [{digital}] sequencer",
+        "* the sequencer runs its own 2.16 MHz clock, so only switch edges reach the analog time axis",
+        f"aseq [d_pd d_rstn] [{digital}] sequencer",
         '.model sequencer d_cosim simulation="./seq_cosim.so"',
         "* the bridges give the inverse level, and a kit inverter drives each control line",
         f"aout [{digital}] [{driven}] drive",

@@ -47,11 +47,12 @@ xo4 ib_gz vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=
 
 * VB/2 divider, its own resistance and cvmq make the vmq filter
 * n-well on vb, so that VB ahead of vdd forward-biases no junction
-* W = 2 keeps its on resistance under 0.2 % of the divider
-xdsw vbs pd vb vb sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 1.2 MOhm each, 0.5 uA from VB and 600 kOhm behind cvmq
-xrtop vbs vmq vss sky130_fd_pr__res_high_po w=0.35 l=1320
-xrbot vmq vss vss sky130_fd_pr__res_high_po w=0.35 l=1320
+* W = 10, at W = 2 its on resistance put vmq 0.7 mV low
+xdsw vbs pd vb vb sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* 1.3 MOhm each, 0.46 uA from VB and 650 kOhm behind cvmq
+* 5800 um2 a resistor holds the ratio to 0.11 mV sigma at vmq
+xrtop vbs vmq vss sky130_fd_pr__res_high_po w=1.2 l=4855
+xrbot vmq vss vss sky130_fd_pr__res_high_po w=1.2 l=4855
 * 6 pF, 3.6 us with the divider. A slower filter would be quieter but miss the start-up time.
 xcvmq vmq vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
