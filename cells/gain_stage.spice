@@ -88,11 +88,15 @@ xrefdum cmc refb cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.12
 * offset trim
 * During autozero a set bit charges its gate node through an nfet to about vdd - Vth, and after
 * release a slow nfet drops it to 0, so the gate-drain overlap of its device moves charge onto
-* sum1. The gate never rises above VB + Vth, so the devices stay off and never load the
-* autozero loop. Bit 0 is the difference of 0.63 um on sum1 and 0.42 um on sum2, and the
-* 16-unit element on sum2 balances mid-code 10000.
+* its summing node. The gate never rises above VB + Vth, so the devices stay off and never load
+* the autozero loop. Bits 3 to 0 add 8, 4, 2 and 1 units on sum1 (bit 0 is the difference of
+* 0.63 um on sum1 and 0.42 um on sum2). Bit 4 is the sign: when it is clear, a 16-unit element
+* adds on sum2. Mid-code 10000 then moves no trim charge at all, so the untrimmed offset carries
+* no mismatch of two large balanced elements.
 xazfp azf nazf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xazfn azf nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrinvp trim4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xtrinvn trim4b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtrset0 trim0 azf trg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtrclr0 trg0 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtrset1 trim1 azf trg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -101,17 +105,14 @@ xtrset2 trim2 azf trg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.
 xtrclr2 trg2 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtrset3 trim3 azf trg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtrclr3 trg3 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrset4 trim4 azf trg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrset4 trim4b azf trg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtrclr4 trg4 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrsetb vdd azf trgb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrclrb trgb nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtc0 sum1 trg0 vb vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 as=0.1827 ad=0.1827 ps=1.84 pd=1.84
 xtc1 sum1 trg1 vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtc2 sum1 trg2 vb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xtc3 sum1 trg3 vb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xtc4 sum1 trg4 vb vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 xtc0n sum2 trg0 vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtcb sum2 trgb vb vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+xtc4 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 
 * wire load estimate
 cwsum1 sum1 vss 10f

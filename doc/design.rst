@@ -153,6 +153,7 @@ current from the bias block through an ibias pin, which the plan's port list lea
 Trim
 ----
 
-trim4 to trim0 is a 5-bit offset code for each axis. A set bit moves the gate-overlap charge of a
-small device onto one summing node at autozero release. The channel ties the code to 10000, which
-is balanced by a matched element on the other summing node.
+trim4 to trim0 is a 5-bit offset code for each axis, with trim4 as the sign. A set bit moves the
+gate-overlap charge of a small device onto a summing node at autozero release, onto one node for
+the magnitude bits and onto the other for a clear sign bit. One LSB is about 1.3 mV of Vctrl at tt
+and the range about +-20 mV. The channel ties the code to 10000, where nothing large moves.
