@@ -8,11 +8,16 @@ CHANNEL_RUNS := build/signoff/woodamp.sim.channel/spec/channel
 
 .PHONY: build typ corners mc wake test clean
 
-build: build/mems.osdi build/cosim/seq_cosim.so
+build: build/mems.osdi build/cosim/seq_cosim.so build/offset.sp
 
 build/mems.osdi: benches/mems.va
 	mkdir -p build
 	openvaf $< -o $@
+
+# The offset deck is written by the channel driver; benches/offset.sp is its committed copy.
+build/offset.sp: benches/channel.py
+	mkdir -p build
+	$(PYTHON) benches/channel.py --write-offset-deck $@
 
 # Verilator turns the sequencer and its clock into a library that d_cosim loads.
 build/cosim/seq_cosim.so: benches/seq_cosim.v rtl/sequencer.sv

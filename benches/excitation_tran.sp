@@ -39,7 +39,7 @@ vvb2 vb2 0 pwl(0 0 {t0+13*tick} 0 {t0+13*tick+edge} {vdd} {t0+14*tick} {vdd} {t0
 vgnd1 gnd1 0 0
 
 .control
-save time p1 p2 vsupply#branch vmass#branch
+save time p1 p2 vsupply#branch vmass#branch vvm#branch
 tran 0.2n 34.4u 0 2n
 
 let tick = 462.963e-9
@@ -73,6 +73,12 @@ let next_tick = step_start + tick
 meas tran qmass integ vmass#branch from=$&step_start to=$&next_tick
 let qcm_fc = abs(qmass) * 1e15
 
+* net charge taken from vm while m is closed
+let m_start = 1e-6 + tick
+let m_end = 1e-6 + 3 * tick + 10e-9
+meas tran qvm integ vvm#branch from=$&m_start to=$&m_end
+let qvm_fc = qvm * 1e15
+
 * supply current over one sample period
 let period_end = 1e-6 + 72 * tick
 meas tran iavg avg vsupply#branch from=1u to=$&period_end
@@ -80,6 +86,7 @@ let idd_ua = -iavg * 1e6
 
 echo "skew_ns = $&skew_ns"
 echo "qcm_fc = $&qcm_fc"
+echo "qvm_fc = $&qvm_fc"
 echo "settle_ns = $&settle_ns"
 echo "idd_ua = $&idd_ua"
 .endc

@@ -33,4 +33,15 @@ xhigh2 p2 vb2b vb vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.5
 * plate 1 to vss, power-down only
 xlow1 p1 gnd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
+* charge balance for the move to vm
+* The two plates come onto vm at about 1.2 V and would put 0.6 pC into the Vm buffer, which at
+* ss_cold is still 1 to 2 mV off when m opens and the plates keep that as read charge. A capacitor
+* of twice the plate capacitance, emptied to vss while gnd2 is on, joins vm with them and takes
+* the same charge back.
+* 1.06 pF at tt, two plates of 0.495 pF with their wiring and switch junctions
+xbalance balance vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* an nfet passes 0 to 0.6 V
+xbalance_vm balance m vm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xbalance_empty balance gnd2d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
 .ends excitation
