@@ -212,8 +212,10 @@ def figures_step(wave, stop, step_at, periods, vdd, points):
 
     last = (stop - PERIOD, stop)
     figures["supply_ua"] = waveform.average(time, wave["isup"], *last) * 1e6
+    # The split between the block ammeters jitters by a few uA from period to period while their
+    # sum holds steady, so the block currents are averaged over the last ten periods.
     for name in SUPPLIES:
-        figures[f"{name}_ua"] = waveform.average(time, wave[f"i_{name}"], *last) * 1e6
+        figures[f"{name}_ua"] = waveform.average(time, wave[f"i_{name}"], stop - 10 * PERIOD, stop) * 1e6
     figures["vb_ua"] = waveform.average(time, wave["ivb"], *last) * 1e6
     for letter in AXES:
         figures[f"damp_time_{letter}_us"] = high_time(time, wave[f"v(ctl_{letter}g)"], *last, vdd) * 1e6

@@ -141,7 +141,9 @@ Blocks
      - single-stage fully differential OTA, C1 and Cf, autozero, CMFB, start-up force, offset trim
    * - excitation
      - vdd vss vb vm gp gn g m vb1 vb2 gnd1 gnd2 p1 p2
-     - plate multiplexer, with matched drivers for the read step
+     - plate multiplexer, with matched drivers for the read step and a 1.06 pF capacitor, emptied
+       during the step and joined to vm with the plates, that takes back the charge the plates
+       bring to vm at R.t1
    * - tgate
      - a b en vdd vss
      - transmission gate with its own inverter
@@ -157,3 +159,29 @@ trim4 to trim0 is a 5-bit offset code for each axis, with trim4 as the sign. A s
 gate-overlap charge of a small device onto a summing node at autozero release, onto one node for
 the magnitude bits and onto the other for a clear sign bit. One LSB is about 1.3 mV of Vctrl at tt
 and the range about +-20 mV. The channel ties the code to 10000, where nothing large moves.
+
+Testbenches
+-----------
+
+The channel testbench (benches/channel.py) writes one ngspice deck with the whole channel, the
+transducer model (benches/mems.va, compiled by OpenVAF) and the sequencer co-simulated through
+d_cosim and Verilator. The sequencer runs its own 2.16 MHz clock inside the co-simulation. Each
+control bit leaves it through a DAC bridge with 2 ns edges and a kit inverter
+(sky130_fd_sc_hd__inv_1), so the switch cells see transistor edges. The supply ramps in 1 us
+through 10 Ohm, VB comes through 1 kOhm, and the mass node carries 2 pF of pad and bond
+capacitance besides the transducer. Every block group has its own supply pin, so the bench
+reports the bias, C2V, gain-stage, switch and driver currents apart.
+
+The run starts from zero with every node discharged, releases reset at 40 us, and applies a 1 g x
+step at the start of period 8, four periods after the gain stages took the plates. It then runs
+for 100 sample periods. ring_shrink is half the peak-to-peak displacement over the first ring
+cycle after the step divided by the same over the last whole cycle, with the ring period measured
+from the first zero crossings. The offset deck (benches/offset.sp, written by the same driver)
+holds the mass at rest on a spring 100 times stiffer and reads x's held Vctrl at the end of its
+first damping phase.
+
+Two numerical settings matter. The step run uses reltol = 2e-3 to stay under 1000 time points a
+period, and the rest and wake runs use 5e-4, because the looser tolerance moves a few-mV Vctrl by
+about 1.5 mV. ngspice prints "XSPICE time is behind vtime" some ten times a period where it rejects
+a time step after the sequencer has moved on. The control edges were measured in a channel run and
+land within 1 ns of their ticks.
