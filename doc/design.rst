@@ -149,8 +149,8 @@ Blocks
      - transmission gate with its own inverter
 
 The top level (cells/woodamp.spice) gives each group of blocks its own supply pin (bias, C2V, gain
-stages, switches), so that the testbench measures their currents apart. The gain stage takes its
-current from the bias block through an ibias pin, which the plan's port list leaves out.
+stages, switches), so that the testbench measures their currents apart. Every OTA, the
+gain stages' included, takes its current from the bias block through an ibias pin.
 
 Trim
 ----

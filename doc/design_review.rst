@@ -44,7 +44,7 @@ it in this project.
      - Each axis is damped in every phase but its own read. Autozero and CMFB refresh moved out of
        the read windows. kd lowered to 8.
      - ``channel`` prints damp_time_x_us, damp_time_y_us and damp_time_z_us, and y_pickup_mg (the
-       change of the y read while x rings).
+       change of the y read while x rings, less what y's own displacement gives).
    * - 5
      - At the start of the damp phase plate 2 went from ground to VB - Vctrl through the gain
        stage, about 0.6 pC at 1 uA.
