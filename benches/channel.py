@@ -74,7 +74,7 @@ def deck(mode, periods, corner=None):
     plain = corner is None
     vdd, vb = ("{vdd}", "{vb}") if plain else (corner["vdd"], corner["vb"])
     step_at = period_start(STEP_PERIOD)
-    stop = {"step": step_at + periods * PERIOD, "rest": tick_start(4, 2, 0), "wake": tick_start(5, 0, 6, mode)}[mode]
+    stop = {"step": step_at + periods * PERIOD, "rest": tick_start(4, 2, 0), "wake": tick_start(7, 0, 6, mode)}[mode]
     accel = f"pwl(0 0 {step_at:.9g} 0 {step_at + 1e-6:.9g} 1)" if mode == "step" else "0"
     power_down = f"pwl(0 {vdd} {WAKE:.9g} {vdd} {WAKE + 5e-9:.9g} 0)" if mode == "wake" else "0"
     thresholds = ("{0.3 * vdd}", "{0.7 * vdd}") if plain else (f"{vdd * 0.3:.4g}", f"{vdd * 0.7:.4g}")
@@ -244,7 +244,8 @@ def figures_wake(wave):
     time = wave["time"]
     figures = {}
     for axis, letter in enumerate(AXES):
-        when = tick_start(4, 2 * axis + 2, 0, "wake") - 5e-9
+        # axis a takes its gain stage in period 4 + a, at tick 3 of phase 2a + 1
+        when = tick_start(4 + axis, 2 * axis + 2, 0, "wake") - 5e-9
         vctrl = (waveform.value_at(time, wave[f"v(xdut.{letter}out_p)"], when) - waveform.value_at(time, wave[f"v(xdut.{letter}out_n)"], when)) / 2
         figures[f"first_vctrl_{letter}_mv"] = vctrl * 1e3
     return figures

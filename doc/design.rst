@@ -84,9 +84,10 @@ and a tick number is the tick at whose start the switch moves.
      - every reset phase and ticks 0 and 1 of each read
 
 Plate 1 stays on VB from the read step through the VB ticks of the reset phase, since both
-connections are the same switch. After reset or power-down release the plates of every axis sit on
-VB for four periods. Each axis then takes its gain stage at its own D.t3, so no plate moves from
-VB to the gain stage on one edge. The CMFB refresh was moved from ticks 5 to 9 of the reset phase
+connections are the same switch. After reset or power-down release the first period has no reads,
+and the plates sit on VB. x takes its gain stage at D.t3 of the fifth period, y one period later and
+z two periods later, each at its own D.t3, so no plate moves from VB to the gain stage on one edge
+and the two samples behind each axis's first Vctrl see the other axes' plates held alike. The CMFB refresh was moved from ticks 5 to 9 of the reset phase
 to ticks 0 to 2, where the C2V reset still holds the mass. It then shares switching instants with
 the plate reconnection, and a sample period of the channel run stays under 1000 time points.
 
@@ -173,7 +174,7 @@ capacitance besides the transducer. Every block group has its own supply pin, so
 reports the bias, C2V, gain-stage, switch and driver currents apart.
 
 The run starts from zero with every node discharged, releases reset at 40 us, and applies a 1 g x
-step at the start of period 8, four periods after the gain stages took the plates. It then runs
+step at the start of period 8, two periods after the last gain stage took its plates. It then runs
 for 100 sample periods. ring_shrink is half the peak-to-peak displacement over the first ring
 cycle after the step divided by the same over the last whole cycle, with the ring period measured
 from the first zero crossings. The offset deck (benches/offset.sp, written by the same driver)

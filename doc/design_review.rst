@@ -55,10 +55,12 @@ it in this project.
      - Enabled after two periods, y and z could apply a Vctrl from a sample taken before the bias
        settled.
      - major
-     - Every plate sits at VB for four periods after reset or power-down release, and the stages
-       stay forced through the first.
+     - Every plate sits at VB for four periods after reset or power-down release (y's one and z's
+       two more, so that each axis's first two samples see the others' plates held alike), the first
+       period has no reads, and the stages stay forced through it.
      - ``wake`` (the channel from power-down release, make wake) prints the first applied Vctrl of
-       each axis; ``startup`` checks bias currents, vm and vmq.
+       each axis; ``startup`` checks bias currents, vm and vmq. On 2026-12-20 wake gave first
+       Vctrl values within 2.2 mV for every axis at tt, ss_cold and ff_hot (signoff sim, schematic).
    * - 7
      - A 2.16 MHz clock with real edges puts about 2000 to 2700 time points in a period, so the
        100-period run would take 24 to 31 minutes.

@@ -2,9 +2,9 @@
 // counted into ticks (12 a phase) and phases (6 a sample period): x, y and z are read in
 // phases 0, 2 and 4, and each read is followed by a reset phase in which the C2V is reset
 // and that axis's gain stage takes its plates again. After reset or power-down release the
-// plates sit at VB for HOLD_PERIODS periods. The first of them has no reads, and the
-// derivative and gain stages stay forced through it, so that every applied Vctrl comes from
-// settled samples.
+// plates sit at VB for HOLD_PERIODS periods, y's one and z's two more. The first period has no
+// reads, and the derivative and gain stages stay forced through it, so that every applied
+// Vctrl comes from settled samples.
 
 module sequencer #(
     parameter int HOLD_PERIODS = 4
@@ -48,7 +48,7 @@ module sequencer #(
             phase_next = phase + 3'd1;
             if (phase == 3'd5) begin
                 phase_next = '0;
-                if (held != 3'(HOLD_PERIODS + 1)) held_next = held + 3'd1;
+                if (held != 3'(HOLD_PERIODS + 3)) held_next = held + 3'd1;
             end
         end
     end
@@ -60,9 +60,11 @@ module sequencer #(
         for (int a = 0; a < 3; a++) begin
             read = phase_next == 3'(2 * a);
             after = phase_next == 3'(2 * a + 1);
-            // Each axis leaves VB for its gain stage at its own D.t3, so no plate moves from VB to the gain stage on one edge.
-            hold_off = held_next < 3'(HOLD_PERIODS)
-                || (held_next == 3'(HOLD_PERIODS) && (phase_next < 3'(2 * a + 1) || (after && tick_next < 4'd3)));
+            // Each axis leaves VB for its gain stage at its own D.t3, so no plate moves from VB to
+            // the gain stage on one edge. y and z start a period after x and y, so that the two
+            // samples behind each axis's first Vctrl see the other axes' plates held alike.
+            hold_off = held_next < 3'(HOLD_PERIODS + a)
+                || (held_next == 3'(HOLD_PERIODS + a) && (phase_next < 3'(2 * a + 1) || (after && tick_next < 4'd3)));
             if (running && held_next == '0) begin
                 // first period: no reads, plates on VB after one open tick, so that no plate goes
                 // straight from ground to VB
