@@ -30,16 +30,20 @@ build/cosim/seq_cosim.so: benches/seq_cosim.v rtl/sequencer.sv
 # signoff sim also exits non-zero for the model agreement row, which waits for the loop model, so
 # the channel's own figures decide whether the run worked.
 typ: build
-	rm -f $(CHANNEL_RUNS)/tt/command.log
+	rm -rf $(CHANNEL_RUNS)
 	-$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	grep -q "^ring_shrink = " $(CHANNEL_RUNS)/tt/command.log
 	$(PYTHON) tools/plot_channel.py $(CHANNEL_RUNS)/tt/wave.txt build/channel_typ.png
 
 corners: build
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt,ss_cold,ff_hot
+	rm -rf $(CHANNEL_RUNS)
+	-$(SIGNOFF) sim $(CONFIG) channel --corner tt,ss_cold,ff_hot
+	for corner in tt ss_cold ff_hot; do grep -q "^ring_shrink = " $(CHANNEL_RUNS)/$$corner/command.log || exit 1; done
 
 mc: build
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 4 --seed $(SEED)
+	rm -rf $(CHANNEL_RUNS)
+	-$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 4 --seed $(SEED)
+	for log in $(CHANNEL_RUNS)/tt_sample_*/command.log; do grep -q "^ring_shrink = " $$log || exit 1; done
 
 wake: build
 	$(SIGNOFF) sim $(CONFIG) wake --corner ss_cold
