@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Channel testbench: the whole Woodamp channel as transistors with the sequencer in d_cosim.
-
-Modes:
-  step  a 1 g x step after the hold-off, then --periods sample periods (the channel bench)
-  rest  the mass at rest up to the end of x's first damping phase (the offset bench)
-  wake  power-down held through the supply ramp and released with the mass at rest, up to the
-        end of z's first damping phase: the first Vctrl that each axis applies
-Figures go to standard output as 'name = number'.
-"""
+"""Channel testbench: the whole Woodamp channel as transistors, with the sequencer co-simulated."""
 
 import argparse
 import os
@@ -259,8 +251,10 @@ def figures_rest(wave, stop):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--mode", choices=("step", "rest", "wake"), default="step")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--mode", choices=("step", "rest", "wake"), default="step",
+                        help="step: a 1 g x step, then --periods periods; rest: the mass at rest up to the end of x's "
+                             "first damping phase; wake: power-down released with the mass at rest, up to z's first damping")
     parser.add_argument("--periods", type=int, default=100)
     parser.add_argument("--write-offset-deck", metavar="FILE", help="write the plain offset deck that signoff runs, and stop")
     args = parser.parse_args()

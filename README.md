@@ -97,7 +97,8 @@ over 100 sample periods, leaving build/channel_typ.png):
 
     python3 -m pip install -r requirements.txt && make typ
 
-and this passes the tests (pytest, then `signoff run` on each configuration in signoff/):
+and this passes the tests (pytest, then `signoff run` on each configuration in signoff/; about 10 minutes on
+8 cores):
 
     python3 -m pip install -r requirements.txt && make test
 
