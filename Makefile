@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/woodamp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEED ?= 7
+comma := ,
 CHANNEL_RUNS := build/signoff/woodamp.sim.channel/spec/channel
 
 .PHONY: build typ corners mc wake test clean
@@ -28,22 +29,22 @@ build/cosim/seq_cosim.so: benches/seq_cosim.v rtl/sequencer.sv
 	test -f $@
 
 # signoff sim also exits non-zero for the model agreement row, which waits for the loop model, so
-# the channel's own figures decide whether the run worked.
-typ: build
+# the channel's own figures decide whether a run worked: $(call channel_runs,SIM ARGUMENTS,RUN FOLDERS)
+define channel_runs
 	rm -rf $(CHANNEL_RUNS)
-	-$(SIGNOFF) sim $(CONFIG) channel --corner tt
-	grep -q "^ring_shrink = " $(CHANNEL_RUNS)/tt/command.log
+	-$(SIGNOFF) sim $(CONFIG) channel $(1)
+	for log in $(patsubst %,$(CHANNEL_RUNS)/%/command.log,$(2)); do test -f $$log && grep -q "^ring_shrink = " $$log || exit 1; done
+endef
+
+typ: build
+	$(call channel_runs,--corner tt,tt)
 	$(PYTHON) tools/plot_channel.py $(CHANNEL_RUNS)/tt/wave.txt build/channel_typ.png
 
 corners: build
-	rm -rf $(CHANNEL_RUNS)
-	-$(SIGNOFF) sim $(CONFIG) channel --corner tt,ss_cold,ff_hot
-	for corner in tt ss_cold ff_hot; do grep -q "^ring_shrink = " $(CHANNEL_RUNS)/$$corner/command.log || exit 1; done
+	$(call channel_runs,--corner tt$(comma)ss_cold$(comma)ff_hot,tt ss_cold ff_hot)
 
 mc: build
-	rm -rf $(CHANNEL_RUNS)
-	-$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 4 --seed $(SEED)
-	for log in $(CHANNEL_RUNS)/tt_sample_*/command.log; do grep -q "^ring_shrink = " $$log || exit 1; done
+	$(call channel_runs,--corner tt --samples 4 --seed $(SEED),tt_sample_*)
 
 wake: build
 	$(SIGNOFF) sim $(CONFIG) wake --corner ss_cold

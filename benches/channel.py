@@ -232,22 +232,23 @@ def figures_step(wave, stop, step_at, periods, vdd, points):
     return figures
 
 
+def held_vctrl(wave, when, letter="x"):
+    """An axis's Vctrl in volts: half the difference of its gain-stage outputs."""
+    outputs = [waveform.value_at(wave["time"], wave[f"v(xdut.{letter}out_{side})"], when) for side in "pn"]
+    return (outputs[0] - outputs[1]) / 2
+
+
 def figures_wake(wave):
-    time = wave["time"]
     figures = {}
     for axis, letter in enumerate(AXES):
         # axis a takes its gain stage in period 4 + a, at tick 3 of phase 2a + 1
         when = tick_start(4 + axis, 2 * axis + 2, 0, "wake") - 5e-9
-        vctrl = (waveform.value_at(time, wave[f"v(xdut.{letter}out_p)"], when) - waveform.value_at(time, wave[f"v(xdut.{letter}out_n)"], when)) / 2
-        figures[f"first_vctrl_{letter}_mv"] = vctrl * 1e3
+        figures[f"first_vctrl_{letter}_mv"] = held_vctrl(wave, when, letter) * 1e3
     return figures
 
 
-def figures_rest(wave, stop):
-    time = wave["time"]
-    when = REST_READING
-    vctrl = (waveform.value_at(time, wave["v(xdut.xout_p)"], when) - waveform.value_at(time, wave["v(xdut.xout_n)"], when)) / 2
-    return {"vctrl_mv": vctrl * 1e3}
+def figures_rest(wave):
+    return {"vctrl_mv": held_vctrl(wave, REST_READING) * 1e3}
 
 
 def main():
@@ -281,7 +282,7 @@ def main():
         if args.mode == "step":
             figures = figures_step(wave, stop, step_at, args.periods, corner["vdd"], points)
         elif args.mode == "rest":
-            figures = figures_rest(wave, stop)
+            figures = figures_rest(wave)
         else:
             figures = figures_wake(wave)
     except (waveform.WaveformError, envelope.EnvelopeError) as error:

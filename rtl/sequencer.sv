@@ -19,13 +19,16 @@ module sequencer #(
     localparam int G = 0, M = 1, VB1 = 2, VB2 = 3, GND2 = 4, CLAMP = 5, CONN = 6, AZ = 7;
     localparam int AXIS_BITS = 8;
     localparam int REF = 24, FORCE = 25, GND1 = 26, C2V_RST = 27;
+    // the hold-off count stops once z has its gain stage
+    localparam int HELD_LAST = HOLD_PERIODS + 3;
+    localparam int HELD_BITS = $clog2(HELD_LAST + 1);
 
     logic [1:0]  pd_sync;
     logic        running;
     logic [3:0]  tick, tick_next;
     logic [2:0]  phase, phase_next;
-    logic [2:0]  held, held_next;
-    logic [27:0] ctl_next, ctl_reset;
+    logic [HELD_BITS-1:0] held, held_next;
+    logic [27:0] ctl_next;
 
     // power-down synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -48,7 +51,7 @@ module sequencer #(
             phase_next = phase + 3'd1;
             if (phase == 3'd5) begin
                 phase_next = '0;
-                if (held != 3'(HOLD_PERIODS + 3)) held_next = held + 3'd1;
+                if (held != HELD_BITS'(HELD_LAST)) held_next = held + 1'b1;
             end
         end
     end
@@ -63,8 +66,8 @@ module sequencer #(
             // Each axis leaves VB for its gain stage at its own D.t3, so no plate moves from VB to
             // the gain stage on one edge. y and z start a period after x and y, so that the two
             // samples behind each axis's first Vctrl see the other axes' plates held alike.
-            hold_off = held_next < 3'(HOLD_PERIODS + a)
-                || (held_next == 3'(HOLD_PERIODS + a) && (phase_next < 3'(2 * a + 1) || (after && tick_next < 4'd3)));
+            hold_off = held_next < HELD_BITS'(HOLD_PERIODS + a)
+                || (held_next == HELD_BITS'(HOLD_PERIODS + a) && (phase_next < 3'(2 * a + 1) || (after && tick_next < 4'd3)));
             if (running && held_next == '0) begin
                 // first period: no reads, plates on VB after one open tick, so that no plate goes
                 // straight from ground to VB
@@ -116,25 +119,29 @@ module sequencer #(
     end
 
     // reset state, as at power-down: plates on vss, every stage forced, C2V in reset
-    always_comb begin
-        ctl_reset = '0;
+    function automatic logic [27:0] reset_pattern();
+        logic [27:0] pattern = '0;
         for (int a = 0; a < 3; a++) begin
-            ctl_reset[AXIS_BITS * a + GND2] = 1'b1;
-            ctl_reset[AXIS_BITS * a + AZ] = 1'b1;
-            ctl_reset[AXIS_BITS * a + CLAMP] = 1'b1;
-            ctl_reset[AXIS_BITS * a + CONN] = 1'b1;
+            pattern[AXIS_BITS * a + GND2] = 1'b1;
+            pattern[AXIS_BITS * a + AZ] = 1'b1;
+            pattern[AXIS_BITS * a + CLAMP] = 1'b1;
+            pattern[AXIS_BITS * a + CONN] = 1'b1;
         end
-        ctl_reset[FORCE] = 1'b1;
-        ctl_reset[GND1] = 1'b1;
-        ctl_reset[C2V_RST] = 1'b1;
-    end
+        pattern[FORCE] = 1'b1;
+        pattern[GND1] = 1'b1;
+        pattern[C2V_RST] = 1'b1;
+        return pattern;
+    endfunction
+
+    // A constant, since an always_comb block with no inputs never runs in some simulators.
+    localparam logic [27:0] CTL_RESET = reset_pattern();
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tick <= '0;
             phase <= '0;
             held <= '0;
-            ctl <= ctl_reset;
+            ctl <= CTL_RESET;
         end else begin
             tick <= tick_next;
             phase <= phase_next;

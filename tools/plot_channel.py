@@ -26,8 +26,7 @@ def main(source, target):
         if when > wave["time"][-1]:
             break
         ends.append(when * 1e3)
-        held.append((waveform.value_at(wave["time"], wave["v(xdut.xout_p)"], when)
-                     - waveform.value_at(wave["time"], wave["v(xdut.xout_n)"], when)) / 2 * 1e3)
+        held.append(channel.held_vctrl(wave, when) * 1e3)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     top.plot(time, wave["v(dx)"], linewidth=0.8)
     top.set_ylabel("x displacement (nm)")
