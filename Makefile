@@ -43,8 +43,14 @@ typ: build
 corners: build
 	$(call channel_runs,--corner tt$(comma)ss_cold$(comma)ff_hot,tt ss_cold ff_hot)
 
+# The sweep's own rows hold every mismatch sample to the channel's limits. signoff's line for each
+# row is its verdict, and values.csv names the figure of each sample.
+MC_OUT := build/signoff/mc
 mc: build
-	$(call channel_runs,--corner tt --samples 4 --seed $(SEED),tt_sample_*)
+	rm -rf $(MC_OUT)
+	-$(SIGNOFF) sim benches/mc.toml channel --corner tt --samples 4 --seed $(SEED) --out $(MC_OUT) | tee build/mc.log
+	grep -E '^(ring_shrink|supply_ua)_mc,' $(MC_OUT)/spec/values.csv
+	for row in ring_shrink_mc supply_ua_mc; do grep -q "^row $$row, met" build/mc.log || { echo "mc: $$row is missed or not measured in some sample"; exit 1; }; done
 
 wake: build
 	$(SIGNOFF) sim $(CONFIG) wake --corner ss_cold

@@ -2,10 +2,13 @@
 """Channel testbench: the whole Woodamp channel as transistors, with the sequencer co-simulated."""
 
 import argparse
+import math
 import os
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -60,17 +63,37 @@ def tick_start(period, phase, tick, mode="step"):
 # x's held Vctrl at the end of its first damping phase (period 4, phase 1)
 REST_READING = tick_start(4, 2, 0) - 5e-9
 
+# z takes its plates in period 6, so every axis's read in period 7 is its first with all plates
+# on their gain stages. The hold run reads every axis for the ten periods after that.
+ENABLED = 7
+REST_FIRST = 8
+REST_PERIODS = 10
+GAP_NM = 1700
 
-def deck(mode, periods, corner=None):
+
+def acceleration(start, size, shock_us=None):
+    """PWL source text in g: a step with a 1 us edge, or a half-sine shock of shock_us."""
+    if shock_us is None:
+        return f"pwl(0 0 {start:.9g} 0 {start + 1e-6:.9g} {size:g})"
+    width = shock_us * 1e-6
+    points = [(0, 0)] + [(start + width * k / 24, size * math.sin(math.pi * k / 24)) for k in range(25)]
+    return "pwl(" + " ".join(f"{t:.9g} {a:.6g}" for t, a in points) + ")"
+
+
+def deck(mode, periods, corner=None, events=(("x", 1.0, None),)):
     """The channel deck. With no corner it is the plain offset deck that signoff runs itself."""
     plain = corner is None
     vdd, vb = ("{vdd}", "{vb}") if plain else (corner["vdd"], corner["vb"])
     step_at = period_start(STEP_PERIOD)
-    stop = {"step": step_at + periods * PERIOD, "rest": tick_start(4, 2, 0), "wake": tick_start(7, 0, 6, mode)}[mode]
-    accel = f"pwl(0 0 {step_at:.9g} 0 {step_at + 1e-6:.9g} 1)" if mode == "step" else "0"
+    stop = {"step": step_at + periods * PERIOD, "rest": tick_start(4, 2, 0),
+            "hold": period_start(REST_FIRST + REST_PERIODS + 1), "wake": tick_start(7, 0, 6, mode)}[mode]
+    inputs = {letter: "0" for letter in AXES}
+    if mode == "step":
+        for axis, size, shock_us in events:
+            inputs[axis] = acceleration(step_at, size, shock_us)
     power_down = f"pwl(0 {vdd} {WAKE:.9g} {vdd} {WAKE + 5e-9:.9g} 0)" if mode == "wake" else "0"
     thresholds = ("{0.3 * vdd}", "{0.7 * vdd}") if plain else (f"{vdd * 0.3:.4g}", f"{vdd * 0.7:.4g}")
-    saved = WAVE_VECTORS + (WAKE_VECTORS if mode == "wake" else [])
+    saved = WAVE_VECTORS
     controls = control_names()
     digital = " ".join(f"d_{name}" for name in reversed(controls))
     driven = " ".join(f"n_{name}" for name in reversed(controls))
@@ -126,16 +149,18 @@ def deck(mode, periods, corner=None):
         # At rest the mass is held by a spring 100 times stiffer and overdamped, so that start-up
         # kicks and the plates' mean force do not move it into the offset reading.
         ".model accel mems" + (" k=350 f0=40100 q=0.5" if mode != "step" else ""),
-        "nsensor mass xp1 xp2 yp1 yp2 zp1 zp2 ax 0 0 dx dy dz accel",
-        f"vax ax 0 {accel}",
+        "nsensor mass xp1 xp2 yp1 yp2 zp1 zp2 ax ay az dx dy dz accel",
+        *(f"va{letter} a{letter} 0 {inputs[letter]}" for letter in AXES),
         f"cpad mass 0 {MASS_PAD}",
         "",
         "* trim codes at mid-code 10000",
         f"xdut vdd_bias vdd_c2v vdd_gain vdd_sw 0 vb pd mass xp1 xp2 yp1 yp2 zp1 zp2 {ports} ctl_ref ctl_force ctl_gnd1 ctl_rst {trims} woodamp",
         "",
-        # 2e-3 keeps a step run under 1000 time points a period. A rest run is short, and its few-mV
-        # offset needs the tighter tolerance.
-        f".options reltol={2e-3 if mode == 'step' else 5e-4:g}",
+        # gmin leaks about 1 pA off each held summing node and moved a held Vctrl by 1 mV a period.
+        # S is a difference of two C2V samples near 0.6 V, so reltol sets its jitter (1.2 mV at 2e-3,
+        # 0.13 mV at 1e-4 and at 2e-5). The step runs keep 2e-3 to stay under 1000 time points a
+        # period, and the rest, hold and wake runs, which read mV, use 1e-4.
+        f".options reltol={2e-3 if mode == 'step' else 1e-4:g} gmin=1e-15",
         f".tran 1u {stop:.9g} 0 1u uic",
     ]
     if plain:
@@ -190,17 +215,19 @@ def high_time(time, values, start, stop, level):
     return float(sum(t[1:][high[1:]] - t[:-1][high[1:]]))
 
 
-def figures_step(wave, stop, step_at, periods, vdd, points):
+def figures_step(wave, stop, step_at, periods, vdd, vb, points, driven):
     time = wave["time"]
     figures = {}
-    shrink, ratio, envelopes, ring = envelope.step_ringing(time, wave["v(dx)"], step_at, stop)
-    figures["ring_shrink"] = shrink
-    if ratio is not None:
-        figures["decay_per_cycle"] = ratio
-    figures["ring_cycles"] = len(envelopes)
-    figures["ring_period_us"] = ring * 1e6
-    figures["first_envelope_nm"] = envelopes[0]
-    figures["last_envelope_nm"] = envelopes[-1]
+    for axis in driven:
+        suffix = f"_{axis}" if len(driven) > 1 else ""
+        shrink, ratio, envelopes, ring = envelope.step_ringing(time, wave[f"v(d{axis})"], step_at, stop)
+        figures["ring_shrink" + suffix] = shrink
+        if ratio is not None:
+            figures["decay_per_cycle" + suffix] = ratio
+        figures["ring_cycles" + suffix] = len(envelopes)
+        figures["ring_period_us" + suffix] = ring * 1e6
+        figures["first_envelope_nm" + suffix] = envelopes[0]
+        figures["last_envelope_nm" + suffix] = envelopes[-1]
 
     last = (stop - PERIOD, stop)
     figures["supply_ua"] = waveform.average(time, wave["isup"], *last) * 1e6
@@ -212,6 +239,9 @@ def figures_step(wave, stop, step_at, periods, vdd, points):
     for letter in AXES:
         figures[f"damp_time_{letter}_us"] = high_time(time, wave[f"v(ctl_{letter}g)"], *last, vdd) * 1e6
     figures["points_per_period"] = points / (stop / PERIOD)
+    figures.update(figures_range(wave, step_at, stop, vdd, vb, driven))
+    if driven != ["x"]:
+        return figures
 
     # plate voltages at the reset-phase ticks of x in the last period
     last_period = STEP_PERIOD + periods - 1
@@ -221,15 +251,69 @@ def figures_step(wave, stop, step_at, periods, vdd, points):
 
     # y reads while x rings: S_y less what y's own displacement gives, against the same before the step
     def sample_y(period):
-        base = tick_start(period, 2, 4) - 5e-9
-        signal = tick_start(period, 2, 11) - 5e-9
-        read = waveform.value_at(time, wave["v(xdut.c2v_out)"], signal) - waveform.value_at(time, wave["v(xdut.c2v_out)"], base)
-        return read + VOLTS_PER_G / NM_PER_G * waveform.value_at(time, wave["v(dy)"], signal)
+        return read_sample(wave, period, "y") + VOLTS_PER_G / NM_PER_G * waveform.value_at(
+            time, wave["v(dy)"], tick_start(period, 2, 11) - 5e-9)
 
     before = sample_y(STEP_PERIOD - 1)
     pickup = max(abs(sample_y(STEP_PERIOD + period) - before) for period in range(1, 6))
     figures["y_pickup_mg"] = pickup / VOLTS_PER_G * 1e3
     return figures
+
+
+def figures_range(wave, start, stop, vdd, vb, driven):
+    """Levels after the input events: the other axes' excursion, plates, gain stages, C2V and gap."""
+    time = wave["time"]
+    after = (time >= start) & (time <= stop)
+    figures = {}
+    others = [letter for letter in AXES if letter not in driven]
+    if others:
+        excursion = 0.0
+        for letter in others:
+            rest = waveform.value_at(time, wave[f"v(d{letter})"], start)
+            excursion = max(excursion, float(np.max(np.abs(wave[f"v(d{letter})"][after] - rest))))
+        figures["other_peak_nm"] = excursion
+    figures["peak_gap_pct"] = max(float(np.max(np.abs(wave[f"v(d{letter})"][after]))) for letter in AXES) / GAP_NM * 100
+
+    # plates only while they sit on their gain stage
+    plates = []
+    for letter in AXES:
+        on = after & (wave[f"v(ctl_{letter}g)"] > 0.9 * vdd)
+        for side in "12":
+            plates.append(wave[f"v({letter}p{side})"][on])
+    plates = np.concatenate(plates)
+    if plates.size == 0:
+        raise waveform.WaveformError("no plate sits on its gain stage after the event")
+    figures["plate_max_v"] = float(np.max(plates))
+    figures["plate_min_v"] = float(np.min(plates))
+
+    outputs = np.concatenate([wave[f"v(xdut.{letter}out_{side})"][after] for letter in AXES for side in "pn"])
+    figures["gain_max_v"] = float(np.max(outputs))
+    figures["gain_min_v"] = float(np.min(outputs))
+    figures["c2v_max_v"] = float(np.max(wave["v(xdut.c2v_out)"][after]))
+    figures["c2v_min_v"] = float(np.min(wave["v(xdut.c2v_out)"][after]))
+
+    # held common mode and Vctrl of every axis at the end of each phase
+    first = math.ceil((start - period_start(0)) / (12 * TICK)) + 1
+    ends = [period_start(0) + index * 12 * TICK - 5e-9 for index in range(first, int((stop - period_start(0)) / (12 * TICK)) + 1)]
+    common, held = 0.0, []
+    for letter in AXES:
+        for when in ends:
+            outputs = [waveform.value_at(time, wave[f"v(xdut.{letter}out_{side})"], when) for side in "pn"]
+            common = max(common, abs((outputs[0] + outputs[1]) / 2 - vb))
+            held.append((outputs[0] - outputs[1]) / 2)
+    figures["cm_error_mv"] = common * 1e3
+    figures["vctrl_max_mv"] = max(held) * 1e3
+    figures["vctrl_min_mv"] = min(held) * 1e3
+    return figures
+
+
+def read_sample(wave, period, letter):
+    """S of an axis in a period: the C2V output at the end of its signal sample less its baseline."""
+    phase = 2 * AXES.index(letter)
+    base = tick_start(period, phase, 4) - 5e-9
+    signal = tick_start(period, phase, 11) - 5e-9
+    c2v = wave["v(xdut.c2v_out)"]
+    return waveform.value_at(wave["time"], c2v, signal) - waveform.value_at(wave["time"], c2v, base)
 
 
 def held_vctrl(wave, when, letter="x"):
@@ -251,12 +335,57 @@ def figures_rest(wave):
     return {"vctrl_mv": held_vctrl(wave, REST_READING) * 1e3}
 
 
+def figures_hold(wave):
+    """Every axis's S and held Vctrl, mass at rest, for REST_PERIODS periods once all plates are on."""
+    figures = {}
+    jump, spread, drift, enable = 0.0, 0.0, 0.0, 0.0
+    for axis, letter in enumerate(AXES):
+        def held_before_read(period):
+            return held_vctrl(wave, tick_start(period + 1, 2 * axis, 0) - 5e-9, letter) * 1e3
+
+        enable = max(enable, abs(held_before_read(ENABLED) - held_before_read(ENABLED - 1)))
+        samples, held = [], []
+        for count in range(REST_PERIODS):
+            period = REST_FIRST + count
+            samples.append(read_sample(wave, period, letter) * 1e3)
+            held.append(held_before_read(period))
+            # from one tick after the plates join the gain stage up to the next read
+            settled = held_vctrl(wave, tick_start(period, 2 * axis + 1, 4) - 5e-9, letter) * 1e3
+            drift = max(drift, abs(held[-1] - settled))
+            figures[f"s_{letter}_{count}_mv"] = samples[-1]
+            figures[f"vctrl_{letter}_{count}_mv"] = held[-1]
+        jump = max(jump, float(np.max(np.abs(np.diff(held)))))
+        spread = max(spread, float(np.ptp(samples)))
+    figures["vctrl_jump_mv"] = jump
+    figures["s_spread_mv"] = spread
+    figures["hold_drift_mv"] = drift
+    figures["enable_change_mv"] = enable
+    return figures
+
+
+def event(text):
+    """AXIS:step:G or AXIS:shock:G:US from the command line."""
+    words = text.split(":")
+    try:
+        if words[0] in AXES and words[1] == "step" and len(words) == 3:
+            return words[0], float(words[2]), None
+        if words[0] in AXES and words[1] == "shock" and len(words) == 4 and float(words[3]) > 0:
+            return words[0], float(words[2]), float(words[3])
+    except (IndexError, ValueError):
+        pass
+    raise argparse.ArgumentTypeError(f"'{text}' is not AXIS:step:G or AXIS:shock:G:US")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--mode", choices=("step", "rest", "wake"), default="step",
-                        help="step: a 1 g x step, then --periods periods; rest: the mass at rest up to the end of x's "
-                             "first damping phase; wake: power-down released with the mass at rest, up to z's first damping")
+    parser.add_argument("--mode", choices=("step", "rest", "hold", "wake"), default="step",
+                        help="step: an acceleration step or shock, then --periods periods; rest: the mass at rest up to "
+                             "the end of x's first damping phase; hold: the mass at rest for ten periods after z takes "
+                             "its plates; wake: power-down released with the mass at rest, up to z's first damping")
     parser.add_argument("--periods", type=int, default=100)
+    parser.add_argument("--event", action="append", type=event, metavar="AXIS:step:G or AXIS:shock:G:US",
+                        help="an acceleration step of G, or a half-sine shock of G peak lasting US, at the start of "
+                             f"period {STEP_PERIOD}; several events drive several axes (default x:step:1)")
     parser.add_argument("--write-offset-deck", metavar="FILE", help="write the plain offset deck that signoff runs, and stop")
     args = parser.parse_args()
     if args.write_offset_deck:
@@ -269,7 +398,10 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
         sys.exit(f"channel: {missing} is not set; run it through signoff (make typ does)")
-    text, stop, step_at = deck(args.mode, args.periods, corner)
+    events = args.event or [("x", 1.0, None)]
+    if len({axis for axis, _, _ in events}) < len(events):
+        sys.exit("channel: one event an axis")
+    text, stop, step_at = deck(args.mode, args.periods, corner, events)
     log = run(folder, text)
     points = None
     for line in log.splitlines():
@@ -278,11 +410,15 @@ def main():
     if points is None:
         sys.exit("channel: ngspice gave no data rows; see ngspice.log")
     try:
-        wave = waveform.read_wrdata(folder / "wave.txt", WAVE_VECTORS + (WAKE_VECTORS if args.mode == "wake" else []), until=stop)
+        wave = waveform.read_wrdata(folder / "wave.txt", WAVE_VECTORS, until=stop)
         if args.mode == "step":
-            figures = figures_step(wave, stop, step_at, args.periods, corner["vdd"], points)
+            driven = [axis for axis, _, _ in events]
+            figures = figures_step(wave, stop, step_at, args.periods, corner["vdd"], corner["vb"], points, driven)
         elif args.mode == "rest":
             figures = figures_rest(wave)
+        elif args.mode == "hold":
+            figures = figures_hold(wave)
+            figures["points_per_period"] = points / (stop / PERIOD)
         else:
             figures = figures_wake(wave)
     except (waveform.WaveformError, envelope.EnvelopeError) as error:
@@ -291,9 +427,11 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-WAVE_VECTORS = ["v(dx)", "v(dy)", "v(xdut.xout_p)", "v(xdut.xout_n)", "v(xdut.c2v_out)", "v(xp1)", "v(xp2)",
-                "v(ctl_xg)", "v(ctl_yg)", "v(ctl_zg)", "isup"] + [f"i_{name}" for name in SUPPLIES] + ["ivb"]
-WAKE_VECTORS = ["v(xdut.yout_p)", "v(xdut.yout_n)", "v(xdut.zout_p)", "v(xdut.zout_n)"]
+WAVE_VECTORS = (["v(dx)", "v(dy)", "v(dz)", "v(xdut.c2v_out)"]
+                + [f"v(xdut.{letter}out_{side})" for letter in AXES for side in "pn"]
+                + [f"v({letter}p{side})" for letter in AXES for side in "12"]
+                + [f"v(ctl_{letter}g)" for letter in AXES]
+                + ["isup"] + [f"i_{name}" for name in SUPPLIES] + ["ivb"])
 
 if __name__ == "__main__":
     main()
