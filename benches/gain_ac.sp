@@ -53,9 +53,15 @@ save all
 op
 let supply = v(vdd)
 set supply = $&supply
+
 * supply current including the 0.5 uA drawn through ibias
+* Taken with az high, because the limiter's flag latch has no DC state of its own and an
+* operating point with az and ref low leaves it metastable and drawing crowbar current.
+alter vaz dc = $supply
+op
 let idd = -i(vsup)*1e6
 set idd_ua = $&idd
+alter vaz dc = 0
 
 * autozero: unity feedback, plates off
 alter vaz dc = $supply

@@ -114,6 +114,47 @@ xtc3 sum1 trg3 vb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 
 xtc0n sum2 trg0 vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtc4 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 
+* output limit
+* Each side senses its output against VB with a wide regular pfet whose gate sits one lvt
+* threshold below VB. Current beyond the 60 nA sink is mirrored out of the high output and into
+* the low one, so the limit is purely differential and the CMFB keeps the common mode. Every
+* node in the path is a mirror node, because a latching comparator here oscillated against the
+* plates. The sense loads the output in its weak-inversion tail, which costs loop gain, so the
+* threshold is held high (about 0.36 V at tt) while the stage amplifies and dropped (about 0.27 V)
+* by the second replica sink from the stage's own D.t0 on.
+* replica on VB, 60 nA, and 0.25 uA more while holding
+xlimrep vb limref limref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlimrsk limref ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlimrsh limref ibias limsw vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlimsw limsw ampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* amplify flag, set by az and cleared by ref
+* Weak long cross-coupled inverters, so that the minimum set and clear devices win.
+xlatp1 amp ampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlatn1 amp ampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlatp2 ampb amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlatn2 ampb amp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlatset ampb az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlatclr amp ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* outp above the threshold, about ten times mirrored
+xlims1 lims1 limref outp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlimk1 lims1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlimd1 lims1 lims1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xlimo1 outp lims1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xlimm1 limg1 lims1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xlimpd1 limg1 limg1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xlimpo1 outn limg1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
+
+* outn above the threshold
+xlims2 lims2 limref outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlimk2 lims2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlimd2 lims2 lims2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xlimo2 outn lims2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xlimm2 limg2 lims2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xlimpd2 limg2 limg2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xlimpo2 outp limg2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
+
 * wire load estimate
 cwsum1 sum1 vss 10f
 * wire load estimate
