@@ -1,0 +1,28 @@
+# Derivative: memory lost when the gain stage saturates
+
+Large steps broke the damping. In 100-period channel runs at tt an 8 g step on z gave an envelope
+ratio of 0.85 a ring cycle (0.5 at 1 g), and a 16 g step on x made the ringing grow by 1.03 a cycle
+until x passed 600 nm. The gain-stage outputs sat on the rails with their common mode off VB, and
+the large held plate voltages dragged the other axes by up to 20 nm.
+
+The derivative keeps S[n-1] as charge on the hold node Y, which is coupled to the gain stage's
+summing node through the 1 pF input capacitor C1. Y is released from node X at R.t11 and delivers
+-C1 alpha S[n-1] when it joins the clamped X at R.t3 of the next read, after the autozero at R.t1.
+That is exact only while the summing node sits at virtual ground at R.t11 and just before the next
+autozero. When the stage cannot deliver kd (S[n] - S[n-1]) at those instants, the summing node is
+displaced by dV. Y is then stored with an error of about C1/(Cs + C1 + Cp) dV, and the autozero
+moves the floating Y by a further -C1/(C1 + Cp) dV, so the next S[n-1] is wrong by roughly 0.9 dV
+in S. The stage between R.t3 and R.t5, where its output demand is -kd S[n-1], may saturate
+harmlessly, because no charge leaves the summing node.
+
+A block run shows it (gain_overload with S stepping -0.35, -0.236, -0.10, -0.02, 0, 0 V in
+successive periods, tt, schematic, signoff sim on 2026-12-20). The held Vctrl should read -limit,
++limit, +limit, +limit, +0.16 V and 0. With the output limit of the gain stage at about 0.26 V it
+read -262, -260, -81, +253, +249 and +242 mV. It kept its limited value for two periods after the
+input had reversed, and 240 mV stayed behind with no input at all. In the loop that is about a
+period of extra delay at large amplitude, which is why the ringing grows.
+
+Attempt 1, an output limit in the gain stage (about VB +- 0.27 V, see gain-output-limit.md), kept
+the outputs off the rails and the common mode within 15 mV, but it made the summing node leave
+virtual ground at a lower signal. The 8 g step on y then rang without decay at ff_hot (1.035 a
+cycle), and the 16 g step on x grew by 1.055 a cycle at tt. It is not in the channel.
