@@ -181,8 +181,24 @@ from the first zero crossings. The offset deck (benches/offset.sp, written by th
 holds the mass at rest on a spring 100 times stiffer and reads x's held Vctrl at the end of its
 first damping phase.
 
-Two numerical settings matter. The step run uses reltol = 2e-3 to stay under 1000 time points a
-period, and the rest and wake runs use 5e-4, because the looser tolerance moves a few-mV Vctrl by
-about 1.5 mV. ngspice prints "XSPICE time is behind vtime" some ten times a period where it rejects
+Two numerical settings matter. S is the difference of two C2V samples near 0.6 V, and ngspice
+converges node voltages to reltol times their value, so S jitters by about reltol x 0.6 V and the
+held Vctrl by kd times that. The step runs use reltol = 2e-3 to stay under 1000 time points a
+period and carry up to about 17 mV of that jitter on Vctrl. The rest, hold and wake runs use 1e-4,
+below which nothing changes. Every channel deck sets gmin = 1e-15, because the default puts about
+1 pA on each held summing node and moves a held Vctrl by 1 mV a period
+(doc/notes/channel-rest-jitter.md).
+
+The same driver runs the channel under other inputs. ``--event`` gives each axis a step or a
+half-sine shock at the start of period 8. The range testbench puts an 8 g step on y for 100
+periods, and the overload testbench a 16 g step on x and a 24 g, 100 us shock on z at the same
+instant, for 80 periods. Both print each driven axis's ring shrink and decay per ring cycle, the
+largest excursion of the undriven axes, the plate levels while the plates sit on their gain
+stages, the gain-stage output levels, the held Vctrl and its common-mode error at every phase
+end, and the largest displacement as a share of the 1.7 um gap. The hold testbench keeps the mass
+at rest and prints every axis's S and held Vctrl for the ten periods after all plates have their
+gain stages (periods 8 to 17), with the largest change from one period to the next, the drift
+over the held phases and the change at the period in which z's plates joined. Its rows run on
+four mismatch samples at tt. ngspice prints "XSPICE time is behind vtime" some ten times a period where it rejects
 a time step after the sequencer has moved on. The control edges were measured in a channel run and
 land within 1 ns of their ticks.
