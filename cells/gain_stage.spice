@@ -42,8 +42,10 @@ xcf2 sum2 outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 * autozero
 * lvt pfets, because a regular pfet has under 0.2 V of overdrive at 1.2 V and ss_cold
-xaz1 sum1 nazf outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xaz2 sum2 nazf outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* L 1, because at ff, 85 C and 1.62 V the off gate is only 0.3 V above the outputs, and the
+* 0.35 um device leaked about 20 pA across Cf, taking a quarter of the held Vctrl in one period.
+xaz1 sum1 nazf outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xaz2 sum2 nazf outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * autozero also closes during force
 xnorp1 norm az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
