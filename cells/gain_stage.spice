@@ -88,33 +88,47 @@ xr2ref ref2b refb cmref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0
 xrefdum cmc refb cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * offset trim
-* During autozero a set bit charges its gate node through an nfet to about vdd - Vth, and after
-* release a slow nfet drops it to 0, so the gate-drain overlap of its device moves charge onto
-* its summing node. The gate never rises above VB + Vth, so the devices stay off and never load
-* the autozero loop. Bits 3 to 0 add 8, 4, 2 and 1 units on sum1 (bit 0 is the difference of
-* 0.63 um on sum1 and 0.42 um on sum2). Bit 4 is the sign: when it is clear, a 16-unit element
-* adds on sum2. Mid-code 10000 then moves no trim charge at all, so the untrimmed offset carries
-* no mismatch of two large balanced elements.
+* During autozero a set bit charges its gate node from VB through two lvt nfets (az and the
+* bit), so the gate stops at VB or below and the device never conducts into the autozero loop.
+* After release a slow nfet drops the gate to 0, and the gate-drain overlap moves the charge
+* onto the summing node once the offset is already stored. Bits 3 to 0 add 8, 4, 2 and 1 units
+* on sum1 (bit 0 is the difference of 0.756 um on sum1 and 0.504 um on sum2). When bit 4 is
+* clear, the sign element adds 16 units on sum2, built as a copy of bits 3 to 0 plus one more
+* bit-0 pair, so that the 01111 to 10000 step compares like devices. Mid-code 10000 moves no
+* trim charge at all.
 xazfp azf nazf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xazfn azf nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtrinvp trim4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xtrinvn trim4b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrset0 trim0 azf trg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtraz0 vb azf trp0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrset0 trp0 trim0 trg0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtrclr0 trg0 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrset1 trim1 azf trg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtraz1 vb azf trp1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrset1 trp1 trim1 trg1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtrclr1 trg1 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrset2 trim2 azf trg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtraz2 vb azf trp2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrset2 trp2 trim2 trg2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtrclr2 trg2 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrset3 trim3 azf trg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtraz3 vb azf trp3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrset3 trp3 trim3 trg3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtrclr3 trg3 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrset4 trim4b azf trg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* three times wider for the sign element's gate load
+xtraz4 vb azf trp4 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xtrset4 trp4 trim4b trg4 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 xtrclr4 trg4 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtc0 sum1 trg0 vb vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 as=0.1827 ad=0.1827 ps=1.84 pd=1.84
-xtc1 sum1 trg1 vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtc2 sum1 trg2 vb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xtc3 sum1 trg3 vb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xtc0n sum2 trg0 vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtc4 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+xtc0 sum1 trg0 vb vss sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 as=0.2192 ad=0.2192 ps=2.092 pd=2.092
+xtc1 sum1 trg1 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
+xtc2 sum1 trg2 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
+xtc3 sum1 trg3 vb vss sky130_fd_pr__nfet_01v8 w=2.016 l=0.15 as=0.5846 ad=0.5846 ps=4.612 pd=4.612
+xtc0n sum2 trg0 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
+* sign element, a copy of bits 3 to 0 on the other node plus one more bit-0 pair
+xtc4s3 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=2.016 l=0.15 as=0.5846 ad=0.5846 ps=4.612 pd=4.612
+xtc4s2 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
+xtc4s1 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
+xtc4s0 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 as=0.2192 ad=0.2192 ps=2.092 pd=2.092
+xtc4s0n sum1 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
+xtc4u sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 as=0.2192 ad=0.2192 ps=2.092 pd=2.092
+xtc4un sum1 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
 
 * output limit
 * Each side senses its output against VB with a wide regular pfet whose gate sits one lvt
