@@ -61,10 +61,8 @@ alter vaz dc = $supply
 op
 let idd = -i(vsup)*1e6
 set idd_ua = $&idd
-alter vaz dc = 0
 
 * autozero: unity feedback, plates off
-alter vaz dc = $supply
 alter cplate1 = 1f
 alter cplate2 = 1f
 alter @vinj1[acmag] = 1
@@ -90,6 +88,23 @@ let pm = 180 + ph_az
 set pm_az_deg = $&pm
 alter @iinj1[acmag] = 0
 alter @iinj2[acmag] = 0
+alter @vinjcm[acmag] = 1
+ac dec 40 100 1g
+let a1 = v(cmgate)
+let b1 = -i(vinjcm)
+set pv = $curplot
+alter @vinjcm[acmag] = 0
+alter @iinjcm[acmag] = 1
+ac dec 40 100 1g
+let c2 = v(cmgate)
+let loop = {$pv}.a1/({$pv}.a1*{$pv}.a1 + {$pv}.b1*c2) - 1
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+meas ac fu_cm_az when loopdb=0
+meas ac ph_cm_az find loopph at=fu_cm_az
+let pm = 180 + ph_cm_az
+set pm_cm_az_deg = $&pm
+alter @iinjcm[acmag] = 0
 
 * amplify: Y on X and the C2V output, plates off
 alter vaz dc = 0
@@ -102,6 +117,12 @@ ac dec 40 100 1g
 let gain = db((v(outp) - v(outn))/(v(gate1) - v(gate2)))
 meas ac gain_ota find gain at=100
 set gain_db = $&gain_ota
+alter @vinj1[acmag] = 0
+alter @vinj2[acmag] = 0
+alter @vinj1[acmag] = 1
+alter @vinj2[acmag] = 1
+alter @vinj2[acphase] = 180
+ac dec 40 100 1g
 let a1 = (v(gate1) - v(gate2))/2
 let b1 = -(i(vinj1) - i(vinj2))/2
 set pv = $curplot
@@ -121,12 +142,54 @@ let pm = 180 + ph_amp
 set pm_amp_deg = $&pm
 alter @iinj1[acmag] = 0
 alter @iinj2[acmag] = 0
+alter @vinjcm[acmag] = 1
+ac dec 40 100 1g
+let a1 = v(cmgate)
+let b1 = -i(vinjcm)
+set pv = $curplot
+alter @vinjcm[acmag] = 0
+alter @iinjcm[acmag] = 1
+ac dec 40 100 1g
+let c2 = v(cmgate)
+let loop = {$pv}.a1/({$pv}.a1*{$pv}.a1 + {$pv}.b1*c2) - 1
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+meas ac fu_cm_amp when loopdb=0
+meas ac ph_cm_amp find loopph at=fu_cm_amp
+let pm = 180 + ph_cm_amp
+set pm_cm_amp_deg = $&pm
+alter @iinjcm[acmag] = 0
+
+* amplify with the plates on the outputs
+alter cplate1 = 0.8p
+alter cplate2 = 0.8p
+alter @vinj1[acmag] = 1
+alter @vinj2[acmag] = 1
+alter @vinj2[acphase] = 180
+ac dec 40 100 1g
+let a1 = (v(gate1) - v(gate2))/2
+let b1 = -(i(vinj1) - i(vinj2))/2
+set pv = $curplot
+alter @vinj1[acmag] = 0
+alter @vinj2[acmag] = 0
+alter @iinj1[acmag] = 1
+alter @iinj2[acmag] = 1
+alter @iinj2[acphase] = 180
+ac dec 40 100 1g
+let c2 = (v(gate1) - v(gate2))/2
+let loop = {$pv}.a1/({$pv}.a1*{$pv}.a1 + {$pv}.b1*c2) - 1
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+meas ac fu_ampp when loopdb=0
+meas ac ph_ampp find loopph at=fu_ampp
+let pm = 180 + ph_ampp
+set pm_ampp_deg = $&pm
+alter @iinj1[acmag] = 0
+alter @iinj2[acmag] = 0
 
 * hold: Y floating, plates on the outputs
 alter vclamp dc = $supply
 alter vconn dc = 0
-alter cplate1 = 0.8p
-alter cplate2 = 0.8p
 alter @vinj1[acmag] = 1
 alter @vinj2[acmag] = 1
 alter @vinj2[acphase] = 180
@@ -150,8 +213,6 @@ let pm = 180 + ph_hold
 set pm_hold_deg = $&pm
 alter @iinj1[acmag] = 0
 alter @iinj2[acmag] = 0
-
-* CMFB loop in hold
 alter @vinjcm[acmag] = 1
 ac dec 40 100 1g
 let a1 = v(cmgate)
@@ -164,24 +225,90 @@ let c2 = v(cmgate)
 let loop = {$pv}.a1/({$pv}.a1*{$pv}.a1 + {$pv}.b1*c2) - 1
 let loopdb = db(loop)
 let loopph = 180/pi*cph(loop)
-meas ac fu_cm when loopdb=0
-meas ac ph_cm find loopph at=fu_cm
-let pm = 180 + ph_cm
-set pm_cm_deg = $&pm
+meas ac fu_cm_hold when loopdb=0
+meas ac ph_cm_hold find loopph at=fu_cm_hold
+let pm = 180 + ph_cm_hold
+set pm_cm_hold_deg = $&pm
+alter @iinjcm[acmag] = 0
 
-* worst differential phase margin
+* refresh of another axis: refresh capacitors on the outputs and cmc, plates on
+alter vref dc = $supply
+alter @vinjcm[acmag] = 1
+ac dec 40 100 1g
+let a1 = v(cmgate)
+let b1 = -i(vinjcm)
+set pv = $curplot
+alter @vinjcm[acmag] = 0
+alter @iinjcm[acmag] = 1
+ac dec 40 100 1g
+let c2 = v(cmgate)
+let loop = {$pv}.a1/({$pv}.a1*{$pv}.a1 + {$pv}.b1*c2) - 1
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+meas ac fu_cm_refp when loopdb=0
+meas ac ph_cm_refp find loopph at=fu_cm_refp
+let pm = 180 + ph_cm_refp
+set pm_cm_refp_deg = $&pm
+alter @iinjcm[acmag] = 0
+
+* own refresh: the plates are still on VB
+alter cplate1 = 1f
+alter cplate2 = 1f
+alter @vinjcm[acmag] = 1
+ac dec 40 100 1g
+let a1 = v(cmgate)
+let b1 = -i(vinjcm)
+set pv = $curplot
+alter @vinjcm[acmag] = 0
+alter @iinjcm[acmag] = 1
+ac dec 40 100 1g
+let c2 = v(cmgate)
+let loop = {$pv}.a1/({$pv}.a1*{$pv}.a1 + {$pv}.b1*c2) - 1
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+meas ac fu_cm_ref when loopdb=0
+meas ac ph_cm_ref find loopph at=fu_cm_ref
+let pm = 180 + ph_cm_ref
+set pm_cm_ref_deg = $&pm
+alter @iinjcm[acmag] = 0
+
+* worst differential and common-mode margins
 let worst = $pm_az_deg
 if $pm_amp_deg < worst
   let worst = $pm_amp_deg
 end
+if $pm_ampp_deg < worst
+  let worst = $pm_ampp_deg
+end
 if $pm_hold_deg < worst
   let worst = $pm_hold_deg
 end
-echo "pm_deg = $&worst"
+set pm_worst = $&worst
+let worst = $pm_cm_az_deg
+if $pm_cm_amp_deg < worst
+  let worst = $pm_cm_amp_deg
+end
+if $pm_cm_hold_deg < worst
+  let worst = $pm_cm_hold_deg
+end
+if $pm_cm_refp_deg < worst
+  let worst = $pm_cm_refp_deg
+end
+if $pm_cm_ref_deg < worst
+  let worst = $pm_cm_ref_deg
+end
+set pm_cm_worst = $&worst
+echo "pm_deg = $pm_worst"
 echo "pm_hold_deg = $pm_hold_deg"
 echo "pm_amp_deg = $pm_amp_deg"
+echo "pm_amp_plates_deg = $pm_ampp_deg"
 echo "pm_az_deg = $pm_az_deg"
-echo "pm_cm_deg = $pm_cm_deg"
+echo "pm_cm_deg = $pm_cm_worst"
+echo "pm_cm_az_deg = $pm_cm_az_deg"
+echo "pm_cm_amp_deg = $pm_cm_amp_deg"
+echo "pm_cm_hold_deg = $pm_cm_hold_deg"
+echo "pm_cm_ref_deg = $pm_cm_ref_deg"
+echo "pm_cm_ref_plates_deg = $pm_cm_refp_deg"
 echo "gain_db = $gain_db"
 echo "idd_ua = $idd_ua"
 .endc
