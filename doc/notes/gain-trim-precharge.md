@@ -4,7 +4,7 @@ The trim gates were charged during autozero through an nfet from the bit line, s
 
 Each bit now charges its gate from VB through two lvt nfets in series, one gated by az and one by the bit. The gate then stops at VB, or at vdd - Vth where that is lower (about 1.07 V at ss_cold), so a trim device never has positive gate drive during autozero. Its charge still moves only when the slow clear nfet drops the gate after autozero has ended, so the trim is not stored with the offset. The trim testbench shows this: if a code acted during autozero, codes 00000 and 11111 would hold almost the same Vctrl as 10000.
 
-With the sign element as a single 3.36 um device the step from 01111 to 10000 changed sign between corners, because a 16-unit device and the four narrow devices that make 15 units do not carry charge in proportion to their width. The sign element is now a copy of bits 3 to 0 on the other summing node plus one more bit-0 pair, and every element is 1.2 times wider so that the range covers 15 mV at ss_cold. The gates of the sign element are charged through 1.26 um devices, so that they reach the same level as the bits' gates within the tick. This also puts six device terminals on each summing node, which removes the imbalance behind the gmin drift of the held Vctrl.
+With the sign element as a single 3.36 um device the step from 01111 to 10000 changed sign between corners, because a 16-unit device and the four narrow devices that make 15 units do not carry charge in proportion to their width. The sign element is now a copy of bits 3 to 0 on the other summing node plus one more bit-0 pair, and every element is 1.2 times wider so that the range covers 15 mV at ss_cold. The gates of the sign element are charged through 1.26 um devices, so that they reach the same level as the bits' gates within the tick. This also puts six device terminals on each summing node, which balances the gmin leakage described for the held-Vctrl drift: drift_mv in gain_overload (the held Vctrl at 0.12 V over the last 15.5 us of a period) went from -0.63 mV to -0.02 mV at tt.
 
 trim testbench, held Vctrl in mV at the end of the third period after release (signoff sim, schematic, 2026-12-20):
 
