@@ -17,8 +17,9 @@ xrepp cmref cmref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=5.1 as=1.16 ad=1.16 ps=8
 * The diode sits on the tail, so casb tracks VB and the input pair keeps its Vds at every corner.
 * 0.2 uA, taken out of the tail
 xcasi casb cmref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* weak diode, about 0.15 V above a cascode Vgs
-xcasd casb casb tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* weak diode, L 16 so that it sits about 0.2 V above a cascode Vgs and the input pair keeps
+* its Vds at ss and 85 C
+xcasd casb casb tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * input pair and cascodes
 * weak inversion, gm near 17 uS at 0.75 uA
