@@ -54,9 +54,7 @@ op
 let supply = v(vdd)
 set supply = $&supply
 
-* supply current including the 0.5 uA drawn through ibias
-* Taken with az high, because the limiter's flag latch has no DC state of its own and an
-* operating point with az and ref low leaves it metastable and drawing crowbar current.
+* supply current including the 0.5 uA drawn through ibias, in autozero
 alter vaz dc = $supply
 op
 let idd = -i(vsup)*1e6

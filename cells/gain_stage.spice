@@ -37,9 +37,11 @@ xload2 outp cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.
 * 1 pF, sets alpha with the derivative's 1 pF
 xc1 sum1 inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xc2 sum2 inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* 30 fF, set in kd_tran for kd = 8 with alpha, finite gain and the input parasitics
-xcf1 sum1 outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xcf2 sum2 outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+* about 60 fF, set in kd_tran for kd = 4 with alpha, finite gain and the input parasitics
+* A larger kd saturates the stage at the hold instants above about 3 g of ringing, which
+* corrupts the derivative's memory (doc/notes/derivative-memory-saturation.md).
+xcf1 sum1 outn sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xcf2 sum2 outp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 
 * autozero
 * lvt pfets, because a regular pfet has under 0.2 V of overdrive at 1.2 V and ss_cold
@@ -93,10 +95,10 @@ xrefdum cmc refb cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.12
 * bit), so the gate stops at VB or below and the device never conducts into the autozero loop.
 * After release a slow nfet drops the gate to 0, and the gate-drain overlap moves the charge
 * onto the summing node once the offset is already stored. Bits 3 to 0 add 8, 4, 2 and 1 units
-* on sum1 (bit 0 is the difference of 0.756 um on sum1 and 0.504 um on sum2). When bit 4 is
-* clear, the sign element adds 16 units on sum2, built as a copy of bits 3 to 0 plus one more
-* bit-0 pair, so that the 01111 to 10000 step compares like devices. Mid-code 10000 moves no
-* trim charge at all.
+* on sum1 (bit 0 is the difference of 1.512 um on sum1 and 1.008 um on sum2). When bit 4 is
+* clear, the sign element adds 16 units on sum2, built as a copy of bits 3 to 0 plus bit-0
+* pairs, so that the 01111 to 10000 step compares like devices. Mid-code 10000 moves no trim
+* charge at all.
 xazfp azf nazf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xazfn azf nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtrinvp trim4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -113,64 +115,26 @@ xtrclr2 trg2 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218
 xtraz3 vb azf trp3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtrset3 trp3 trim3 trg3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xtrclr3 trg3 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* three times wider for the sign element's gate load
-xtraz4 vb azf trp4 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
-xtrset4 trp4 trim4b trg4 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+* six times wider for the sign element's gate load
+xtraz4 vb azf trp4 vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
+xtrset4 trp4 trim4b trg4 vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xtrclr4 trg4 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtc0 sum1 trg0 vb vss sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 as=0.2192 ad=0.2192 ps=2.092 pd=2.092
-xtc1 sum1 trg1 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
-xtc2 sum1 trg2 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
-xtc3 sum1 trg3 vb vss sky130_fd_pr__nfet_01v8 w=2.016 l=0.15 as=0.5846 ad=0.5846 ps=4.612 pd=4.612
-xtc0n sum2 trg0 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
-* sign element, a copy of bits 3 to 0 on the other node plus one more bit-0 pair
-xtc4s3 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=2.016 l=0.15 as=0.5846 ad=0.5846 ps=4.612 pd=4.612
-xtc4s2 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
-xtc4s1 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
-xtc4s0 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 as=0.2192 ad=0.2192 ps=2.092 pd=2.092
-xtc4s0n sum1 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
-xtc4u sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 as=0.2192 ad=0.2192 ps=2.092 pd=2.092
-xtc4un sum1 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
-
-* output limit
-* Each side senses its output against VB with a wide regular pfet whose gate sits one lvt
-* threshold below VB. Current beyond the 60 nA sink is mirrored out of the high output and into
-* the low one, so the limit is purely differential and the CMFB keeps the common mode. Every
-* node in the path is a mirror node, because a latching comparator here oscillated against the
-* plates. The sense loads the output in its weak-inversion tail, which costs loop gain, so the
-* threshold is held high (about 0.36 V at tt) while the stage amplifies and dropped (about 0.27 V)
-* by the second replica sink from the stage's own D.t0 on.
-* replica on VB, 60 nA, and 0.25 uA more while holding
-xlimrep vb limref limref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlimrsk limref ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlimrsh limref ibias limsw vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlimsw limsw ampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-
-* amplify flag, set by az and cleared by ref
-* Weak long cross-coupled inverters, so that the minimum set and clear devices win.
-xlatp1 amp ampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xlatn1 amp ampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xlatp2 ampb amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xlatn2 ampb amp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xlatset ampb az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xlatclr amp ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-
-* outp above the threshold, about ten times mirrored
-xlims1 lims1 limref outp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlimk1 lims1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlimd1 lims1 lims1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xlimo1 outp lims1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xlimm1 limg1 lims1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xlimpd1 limg1 limg1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xlimpo1 outn limg1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
-
-* outn above the threshold
-xlims2 lims2 limref outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlimk2 lims2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlimd2 lims2 lims2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xlimo2 outn lims2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xlimm2 limg2 lims2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xlimpd2 limg2 limg2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xlimpo2 outp limg2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xtc0 sum1 trg0 vb vss sky130_fd_pr__nfet_01v8 w=1.512 l=0.15 as=0.4385 ad=0.4385 ps=3.604 pd=3.604
+xtc1 sum1 trg1 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
+xtc2 sum1 trg2 vb vss sky130_fd_pr__nfet_01v8 w=2.016 l=0.15 as=0.5846 ad=0.5846 ps=4.612 pd=4.612
+xtc3 sum1 trg3 vb vss sky130_fd_pr__nfet_01v8 w=4.032 l=0.15 as=1.169 ad=1.169 ps=8.644 pd=8.644
+xtc0n sum2 trg0 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
+* sign element, a copy of bits 3 to 0 on the other node plus two bit-0 pairs
+* The copy with one pair came out about one unit short at every corner.
+xtc4s3 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=4.032 l=0.15 as=1.169 ad=1.169 ps=8.644 pd=8.644
+xtc4s2 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=2.016 l=0.15 as=0.5846 ad=0.5846 ps=4.612 pd=4.612
+xtc4s1 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
+xtc4s0 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.512 l=0.15 as=0.4385 ad=0.4385 ps=3.604 pd=3.604
+xtc4s0n sum1 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
+xtc4u sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.512 l=0.15 as=0.4385 ad=0.4385 ps=3.604 pd=3.604
+xtc4v sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.512 l=0.15 as=0.4385 ad=0.4385 ps=3.604 pd=3.604
+xtc4un sum1 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
+xtc4vn sum1 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
 
 * wire load estimate
 cwsum1 sum1 vss 10f

@@ -3,7 +3,7 @@ Woodamp design
 
 Woodamp damps a triaxial accelerometer whose proof mass rings with Q = 2000. Every sample period
 (33.3 us, 30 kHz) the shared C2V reads x, y and z in turn. After each read the axis's derivative
-block and gain stage form Vctrl = kd (S[n] - S[n-1]) with kd = 8, where S[n] is the correlated
+block and gain stage form Vctrl = kd (S[n] - S[n-1]) with kd = 4, where S[n] is the correlated
 double-sampled C2V output of that axis, and the excitation block puts VB + Vctrl on plate 1 and
 VB - Vctrl on plate 2. The plates of an axis keep their Vctrl in every phase except the axis's own
 read, so the three axes are damped at the same time.
@@ -29,7 +29,7 @@ Operating point
    * - C2V
      - Cfb = 500 fF, 10.8 mV/g, inverting, output common mode 0.6 V
    * - kd
-     - 8, with plates 1.0 to 1.4 V for Vctrl of +-0.2 V
+     - 4, with plates about 1.0 to 1.4 V for 1 g to 6 g of ringing
 
 Sequencer
 ---------
@@ -107,11 +107,18 @@ C1 joins its summing node to the hold node Y. In an axis's read:
 4. Y is released at R.t11, holding vm + alpha S[n] for the next period.
 
 The summing node has then received C1 alpha (S[n] - S[n-1]), and the feedback capacitor of about
-30 fF turns it into kd (S[n] - S[n-1]) at each output. Every switch's charge injection repeats
+60 fF turns it into kd (S[n] - S[n-1]) at each output. Every switch's charge injection repeats
 each period and cancels in the difference. What remains is the autozero release and the stored
 offset. A dummy half with its Cs on vm gets the same switch charge, and the stage is pseudo-
 differential with its common mode held at VB by switched-capacitor CMFB. Outside its axis's window
 X floats and follows the C2V output, which does not disturb Y.
+
+The memory on Y is exact only while the summing node sits at virtual ground when Y is released at
+R.t11 and when the next autozero closes. If the stage cannot deliver its output at those instants,
+Y is stored with an error of about the summing node's displacement, and the next Vctrl is wrong.
+This is why kd is 4 and not the plan's 8. At kd = 4 the output stays in range at those instants
+up to about 7 g of ringing, which covers the 8 g range. Beyond it the error returns, the outputs
+reach the rails and the damping falls to about 0.83 a ring cycle (doc/notes/derivative-memory-saturation.md).
 
 The stage's output holds through the other five phases, because nothing touches the summing
 nodes. It drives the plates from D.t3 on, after they have been put on VB at D.t1 so that it moves
@@ -158,8 +165,11 @@ Trim
 
 trim4 to trim0 is a 5-bit offset code for each axis, with trim4 as the sign. A set bit moves the
 gate-overlap charge of a small device onto a summing node at autozero release, onto one node for
-the magnitude bits and onto the other for a clear sign bit. One LSB is about 1.3 mV of Vctrl at tt
-and the range about +-20 mV. The channel ties the code to 10000, where nothing large moves.
+the magnitude bits and onto the other for a clear sign bit. Each gate charges from VB during
+autozero, so no trim device conducts while the offset is stored, and the charge moves only when
+the gate falls after autozero. Code 00000 raises Vctrl and 11111 lowers it. One LSB is about
+1 mV of Vctrl and the range about +-20 mV at tt (trim testbench). The channel ties the code to
+10000, where nothing large moves.
 
 Testbenches
 -----------

@@ -26,3 +26,23 @@ Attempt 1, an output limit in the gain stage (about VB +- 0.27 V, see gain-outpu
 the outputs off the rails and the common mode within 15 mV, but it made the summing node leave
 virtual ground at a lower signal. The 8 g step on y then rang without decay at ff_hot (1.035 a
 cycle), and the 16 g step on x grew by 1.055 a cycle at tt. It is not in the channel.
+
+Attempt 2, which the channel keeps: kd lowered from 8 to 4 (the feedback capacitors from about 30
+to about 60 fF). The stage's output then stays in range at the hold instants up to about 7 g of
+ringing, which covers the 8 g step, and beyond that the excess at the hold instants is half as
+large. Runs of the range and overload testbenches with this change alone (gain stage and C2V as
+they stood before the trim and C2V repairs, signoff sim, schematic, 2026-12-21):
+
+| Testbench and corner | Driven axis: shrink, ratio a ring cycle | Other axis | Largest displacement |
+|---|---|---|---|
+| range, 8 g y step, ss_cold | y: 49, 0.739 | 0.97 nm | 13.6 % of the gap |
+| range, 8 g y step, ff_hot | y: 280, 0.652 | 0.76 nm | 13.2 % |
+| overload, tt | x (16 g step): 7.1, 0.828; z (24 g shock): 11.1, 0.760 | y: 10.1 nm | 28.7 % |
+| overload, ff_hot | x: 7.9, 0.840; z: 11.0, 0.767 | y: 14.3 nm | 28.6 % |
+
+The range run at tt did not finish within its 40-minute allowance on the loaded machine. Beyond
+the range the memory error is still there (the overload decays at 0.83 a cycle instead of about
+0.67), the outputs still reach the rails (0.29 and 1.88 V at tt) and their common mode moves by up
+to 115 mV. Both need the derivative's holds to be referred to fixed potentials, as in the plan's
+ping-pong holds, so that a saturated summing node cannot reach them. An output limit belongs in
+the stage only after that, since before it any limit lowers the level at which the memory breaks.
