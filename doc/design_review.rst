@@ -79,3 +79,125 @@ it in this project.
      - minor
      - Budgets restated at 34 uA; the stretch is tied to a passive derivative and a 14 uA C2V.
      - ``channel`` prints bias_ua, c2v_ua, gain_ua, sw_ua and logic_ua.
+
+Review of the schematic channel
+-------------------------------
+
+Once the first channel met its rows on the schematic, it was reviewed again against cases that its
+testbenches never ran, and a second reading of the plan added four more. Two changes of the design
+that followed (an output limit in the gain stage, then kd lowered from 8 to 4) were each worked
+through by a reviewer who had only the specification and the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - An 8 g step on z decayed at 0.85 a ring cycle (0.5 at 1 g) and a 16 g step grew by 1.06 a
+       cycle until the mass pulled in. The gain-stage outputs reached the rails and dragged the
+       other axes.
+     - blocker
+     - The cause is the derivative's memory, which is coupled to the gain stage's summing node
+       and is stored wrongly whenever the stage saturates at R.t11 or before its autozero. kd is
+       now 4, which keeps the stage in range over the 8 g range. An output limit was tried first
+       and made it worse. Beyond the range the error remains, and the fix (holds referred to
+       fixed potentials) is open.
+     - ``range`` (8 g step on y) and ``overload`` (16 g step on x with a 24 g, 100 us shock on z),
+       every corner; open rows in signoff/pending.
+   * - 11
+     - The C2V, gain-stage and noise testbenches fed an ideal 0.5 uA, where the bias block gives
+       0.36 uA at ss_cold and 0.69 uA at ff_hot, and the C2V missed its gm1, GBW and read time
+       constant targets at ss_cold.
+     - major
+     - Every block testbench takes its current from the bias cell. The C2V's input pair was
+       widened and its Miller capacitor cut.
+     - ``c2v_ac`` prints gm1, GBW, the read time constant and both margins.
+   * - 12
+     - c2v_settle read the signal one tick after the derivative's hold opens, against a later
+       point of the same run that drifts at ff_hot.
+     - major
+     - Read 5 ns before R.t11 against the ideal charge over Cfb, with a 0 g run for the shift that
+       VB's dip puts on vmq, both signs of 8 g and a 16 g read.
+     - ``c2v_settle`` at every corner.
+   * - 13
+     - The trim gates precharged to vdd - Vth and conducted during autozero at ff_hot, and no
+       testbench used any code but 10000.
+     - major
+     - Gates precharged from VB through lvt nfets, sign element built from copies of the
+       magnitude bits.
+     - ``trim`` (five codes, every corner): range of 15 mV or more each way, monotonic.
+   * - 14
+     - Held Vctrl jumped by 7 to 11 mV when another axis took its plates, S moved by up to 3 mV
+       from read to read at rest, and the step runs showed 12 to 18 mV steps of Vctrl.
+     - major
+     - Simulator settings: gmin leaked from the held summing nodes, and S jitters by reltol x
+       0.6 V. Every channel deck sets gmin = 1e-15, and the rest, hold and wake runs use reltol
+       1e-4. What remains is a change of 4 to 10 mV in the one period where the last axis takes
+       its plates.
+     - ``hold`` at four mismatch samples (largest change from period to period, drift over the
+       held phases).
+   * - 15
+     - The noise estimate left out the vmq filter resistor and referred the sampling kT/C straight
+       to the C2V output.
+     - minor (stretch row)
+     - Every source of the read path is in, which raises the estimate (signoff/pending).
+     - ``noise`` at 85 C.
+   * - 16
+     - kd fell to 6.04 at ff, 1.62 V, 85 C, because the autozero switches leaked across Cf.
+     - major
+     - Autozero switches of L 1, a longer cascode-bias diode.
+     - ``kd_tran`` row of kd within 10 % of its design value at every corner.
+   * - 17
+     - make mc ran five simulations, compared none with a limit and always exited 0.
+     - minor
+     - The sweep has its own rows (benches/mc.toml) that hold every sample to the channel's
+       limits, and make mc fails when one is missed.
+     - ``make mc SEED=7``.
+   * - 18
+     - The start-up figure passed when the reference never started, since its final value came
+       from the same run.
+     - major
+     - Bands from a separate operating point in the conducting state, with rows on the output
+       currents and on vm and vmq.
+     - ``startup`` rows, and the planted fault tests/faults/bias_startup_dead.patch.
+   * - 19
+     - Autozero could cancel a trim injected during autozero, and no testbench changed the code.
+     - major
+     - The trim charge moves only after autozero ends (see 13).
+     - ``trim``: the codes span about 40 mV, which a trim stored with the offset could not.
+   * - 20
+     - Gain-stage phase margin was measured with the plates in the autozero phase, where they are
+       absent.
+     - minor
+     - Already handled: gain_ac ran autozero without the plates. Amplify with the plates was added.
+     - ``gain_ac`` prints each configuration.
+   * - 21
+     - The stability of the Vm buffer and of the gain stage's common-mode loop was never shown.
+     - major
+     - Both measured, each at 55 deg.
+     - ``vm_ac`` (with and without the read axis's plates), ``gain_ac`` pm_cm_deg (every phase).
+   * - 22
+     - An output limit of about 0.25 V sits above the stage's linear range at low supply and hot,
+       and no figure catches a limit that is wrong or slow (review of the limit).
+     - major
+     - The limit is not in the design. Its own testbench stays, with rows on the common mode and
+       on recovery.
+     - ``gain_overload``.
+   * - 23
+     - At kd = 4 the stage still saturates at ss_cold near 6 to 7 g of ringing, saturation at R.t4
+       also corrupts the memory, and shocks beyond the range recover slowly (review of kd = 4).
+     - major
+     - Accepted for the 8 g range, which the range testbench holds at every corner. The holds
+       referred to fixed potentials are the fix beyond it.
+     - ``range`` and ``overload`` at every corner; derivative_holds in signoff/pending.
+   * - 24
+     - With the plan's noise the model's settling time reads the length of its run (review of
+       kd = 4).
+     - major
+     - Left to the loop model, which must measure settling on a noise-free run.
+     - The model testbench, not built yet.

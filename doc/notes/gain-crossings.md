@@ -7,3 +7,7 @@ The first pass found kd at 7.03 at ss, 85 C and 1.62 V, under the 7.2 row. The i
 Two things still miss. The limit threshold follows the lvt replica against a regular sense device, so it moves with process more than with temperature: at ss, 85 C the outputs stay within 0.21 V of VB and Vctrl is limited at 180 mV (under the 200 mV row), and at ff, -40 C the outputs reach 0.38 V. The trim step from 01111 to 10000 has the wrong sign at ss, -40 C (both supplies and both VB), at ss with low R and C and at ff, -40 C, as at ss_cold.
 
 A regular replica against a 4 um hvt sense held the limit between 0.21 and 0.30 V at tt, ss_cold, ff_hot, ss 85 C, ff -40 C and ff 85 C 1.62 V, but the hvt sense is in strong inversion and loads the outputs while the stage amplifies, so kd fell to 7.46 at tt and memory_mv grew to -12.5 mV. Cutting its amplify-mode replica current to about 15 nA brought kd back to 7.67 only. That version is not in the cell.
+
+These crossings were run with the output limit and kd = 8. After the change to kd = 4 without the
+limit, only the trim testbench was rerun, at ss -40 C 1.98 V and at ff -40 C, where the code is
+now monotonic with 19 and 26 mV of range (signoff sim --at, schematic, 2026-12-21).

@@ -13,3 +13,9 @@ The gain_overload testbench drives the derivative and the stage on the tick tabl
 | ff_hot | 324 | 319 | 321 | 22.9 | -0.08 |
 
 The threshold follows the lvt replica, so it rises with temperature and fast process, and ff_hot is 21 to 24 mV over the 300 mV rows. The reset phases are left out of the windows because the C2V reset holds the mass there; at ss_cold the low output dips to about -0.33 V for under 0.1 us at the ref edges of the other axes, and at ff_hot the common mode steps by about 75 mV for a tick when the plates join the outputs at D.t3. With the limit in place kd_tran gave kd 7.93 at tt and memory_mv -7.7 mV, as before it (2026-12-20); the final sizes give 8.09, 7.68 and 8.47 at tt, ss_cold and ff_hot. The replica draws 60 nA from VB while the stage amplifies and about 0.3 uA while it holds.
+
+The limit was taken out of the stage again. It kept the outputs off the rails, but it also made
+the summing node leave virtual ground at a lower signal, which corrupts the derivative's memory,
+and the channel then rang without decay after an 8 g step at ff_hot
+(derivative-memory-saturation.md). The stage runs at kd = 4 without a limit until the derivative's
+holds no longer depend on the summing node.
