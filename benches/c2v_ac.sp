@@ -6,23 +6,33 @@ C2V open-loop gain and loop margins in read and reset
 * A copy of the core broken at the input gate with a large L and C agreed within 2 deg.
 * gbw_mhz is the read loop crossover divided by the measured feedback factor.
 
+* bias block with the channel's loads
+* Each configuration has its own bias block, so both see the current of this corner.
+.subckt channel_bias vdd vb vmq ibias
+xbias vdd 0 vb 0 vm vmq ibias ib_gx ib_gy ib_gz bias
+* gain-stage bias diodes
+xdiode_x ib_gx ib_gx 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdiode_y ib_gy ib_gy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdiode_z ib_gz ib_gz 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* plates of one axis, clamps and wire on vm
+cvm_load vm 0 5p
+.ends channel_bias
+
 * supplies and references
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 vreference reference 0 {vb}
 rreference reference vb 1k
-vquiet quiet 0 {vb/2} ac 1
-rquiet quiet vmq 1k
-ibias_read vdd ibias_read 0.5u
-cbias_read ibias_read 0 1p
-ibias_reset vdd ibias_reset 0.5u
-cbias_reset ibias_reset 0 1p
+cvb vb 0 20p
 vreset_on reset_on 0 {vdd}
 vreset_off reset_off 0 0
 vsense sense_vdd vdd 0
 
 * read configuration
-xread sense_vdd 0 mass_read out_read vmq reset_off ibias_read c2v_core
+xbias_read vdd vb vmq_bias_read ibias_read channel_bias
+* loop probe, zero at DC
+vprobe_read vmq_bias_read vmq_read 0 ac 1
+xread sense_vdd 0 mass_read out_read vmq_read reset_off ibias_read c2v_core
 * DC path for the floating mass in read, far below the band of interest
 rhold_read out_read mass_read 1e9
 cplates_read mass_read vb 2.97p
@@ -39,7 +49,9 @@ rfloat_z_read float_z_read 0 1e9
 cwire_read out_read 0 50f
 
 * reset configuration, with the full read load as the worse case
-xreset vdd 0 mass_reset out_reset vmq reset_on ibias_reset c2v_core
+xbias_reset vdd vb vmq_bias_reset ibias_reset channel_bias
+vprobe_reset vmq_bias_reset vmq_reset 0 ac 1
+xreset vdd 0 mass_reset out_reset vmq_reset reset_on ibias_reset c2v_core
 cplates_reset mass_reset vb 2.97p
 cpad_reset mass_reset 0 2.33p
 xsample_reset out_reset sample_reset sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -53,15 +65,35 @@ cfloat_z_reset float_z_reset 0 20f
 rfloat_z_reset float_z_reset 0 1e9
 cwire_reset out_reset 0 50f
 
+* Starting guesses for the operating point. Without them Newton fails at ss_cold and the
+* transient fallback leaves the read loop latched at a rail.
+.nodeset v(mass_read)={vb/2} v(out_read)={vb/2} v(ibias_read)=0.69
+.nodeset v(xread.stage1)=0.54 v(xread.mirror)=0.41 v(xread.fold_mass)=0.08 v(xread.fold_ref)=0.08
+.nodeset v(xread.tail)=1.14 v(xread.bias_p)=0.52 v(xread.cascode_n)=0.79 v(xread.cascode_p)=0.29
+.nodeset v(xbias_read.xbias.vn)=0.61 v(xbias_read.xbias.vp)=0.41 v(xbias_read.vm)={vb/2}
+.nodeset v(xbias_read.xbias.x)=0.65 v(xbias_read.xbias.kill)={vdd}
+.nodeset v(mass_reset)={vb/2} v(out_reset)={vb/2} v(ibias_reset)=0.69
+.nodeset v(xreset.stage1)=0.54 v(xreset.mirror)=0.41 v(xreset.fold_mass)=0.08 v(xreset.fold_ref)=0.08
+.nodeset v(xreset.tail)=1.14 v(xreset.bias_p)=0.52 v(xreset.cascode_n)=0.79 v(xreset.cascode_p)=0.29
+.nodeset v(xbias_reset.xbias.vn)=0.61 v(xbias_reset.xbias.vp)=0.41 v(xbias_reset.vm)={vb/2}
+.nodeset v(xbias_reset.xbias.x)=0.65 v(xbias_reset.xbias.kill)={vdd}
+
 .control
 op
 let idd_ua = -i(vsense) * 1e6
 let gm1_us = @m.xread.xinput_mass.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e6
+let ibias_ua = @m.xread.xbias_diode.msky130_fd_pr__nfet_01v8[id] * 1e6
+* A fallback operating point leaves a loop off its input, and then no figure is printed.
+let op_error_mv = 1000 * max(abs(v(mass_read) - v(vmq_read)), abs(v(mass_reset) - v(vmq_reset)))
+if op_error_mv > 20
+  echo "operating point off by $&op_error_mv mV, no figures"
+  quit 1
+end
 
 ac dec 50 0.1 1g
-let open_loop = v(out_read) / (v(vmq) - v(mass_read))
-let loop_read = v(mass_read) / (v(vmq) - v(mass_read))
-let loop_reset = v(mass_reset) / (v(vmq) - v(mass_reset))
+let loop_read = v(mass_read) / (v(vmq_read) - v(mass_read))
+let loop_reset = v(mass_reset) / (v(vmq_reset) - v(mass_reset))
+let open_loop = v(out_read) / (v(vmq_read) - v(mass_read))
 let gain_mag = db(open_loop)
 let read_mag = db(loop_read)
 let reset_mag = db(loop_reset)
@@ -81,7 +113,9 @@ let tau_read_us = 1e6 / (2 * pi * read_crossover)
 echo "pm_deg = $&pm_deg"
 echo "gbw_mhz = $&gbw_mhz"
 echo "tau_read_us = $&tau_read_us"
+echo "op_error_mv = $&op1.op_error_mv"
 echo "idd_ua = $&op1.idd_ua"
+echo "ibias_ua = $&op1.ibias_ua"
 echo "gm1_us = $&op1.gm1_us"
 .endc
 .end

@@ -22,9 +22,10 @@ xcascode_n_diode cascode_n cascode_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16
 * input pair and tail
 * 7.2 uA at tt
 xtail tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 as=32.48 ad=32.48 ps=224.58 pd=224.58
-* near weak inversion for gm1 of 60 uS or more at 3.6 uA, and far below the mass capacitance
-xinput_mass fold_mass mass tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
-xinput_ref fold_ref vmq tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
+* W 140 keeps gm1 above 55 uS at ss_cold, where the bias block gives 0.36 uA and the pair
+* only 2.4 uA a side. Its gate capacitance is still small beside the 5.3 pF mass node.
+xinput_mass fold_mass mass tail tail sky130_fd_pr__pfet_01v8_lvt w=140 l=0.5 as=40.6 ad=40.6 ps=280.58 pd=280.58
+xinput_ref fold_ref vmq tail tail sky130_fd_pr__pfet_01v8_lvt w=140 l=0.5 as=40.6 ad=40.6 ps=280.58 pd=280.58
 
 * folding sinks and cascodes
 * 5.3 uA each, so 1.8 uA folds at tt and 0.8 uA at ff_hot
@@ -48,8 +49,8 @@ xdriver out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 as=8.7 ad=8.7 ps=6
 xdriver_sink out ibias vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=2 as=1.682 ad=1.682 ps=12.18 pd=12.18
 
 * compensation
-* 1.37 pF, read GBW about 6 MHz
-xmiller stage1 out sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+* 1.1 pF, read GBW 5.7 MHz at ss_cold and 9 MHz at tt, read PM 80 deg or more
+xmiller stage1 out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 * The reset loop drives the 5.3 pF mass at unity feedback, so 9.8 pF more is switched
 * in while rst is high and the crossover drops to about 1 MHz. The 33 kOhm in series puts
 * a left-half-plane zero near the output pole.
