@@ -1,14 +1,13 @@
 C2V read noise at the output, with CDS and every sampled kT/C, an estimate
 
 * ngspice has no periodic noise analysis, so this is an estimate. The read path is taken in
-* the read configuration after the step: x plates on VB and vss through the excitation block,
-* y and z plates held on their gain stages, the x derivative joined to its hold. The output
-* noise density is weighted by the CDS transfer 4 sin^2(pi f T) between the baseline and
-* signal samples (T = 7 ticks) before it is integrated. Three sampled terms are added:
-*   plates: vm and the plate switches are frozen on the x plates when m opens at R.t3, and
-*     the step then moves that charge, 2 C0 / Cfb, onto the output;
-*   derivative: the clamp opening at R.t4 (X and Y joined) and the hold opening at R.t11 (Y
-*     alone) leave kT/C on Y, which the derivative sees behind its divider alpha.
+* the read configuration after the step, with the x plates on VB and vss through the excitation
+* block, the y and z plates held on their gain stages and the x derivative joined to its hold.
+* The output noise density is weighted by the CDS transfer 4 sin^2(pi f T) between the
+* baseline and signal samples (T = 7 ticks) before it is integrated. Two sampled terms are
+* added. When m opens at R.t3, vm and the plate switches leave their noise on the x plates,
+* and the step moves it onto the output with 2 C0 / Cfb. The clamp opening at R.t4 and the
+* hold opening at R.t11 leave kT/C on Y, which the derivative sees behind its divider alpha.
 * KLU breaks .noise, so the sparse solver is named.
 .options sparse
 .param c0=0.495p
@@ -125,12 +124,12 @@ let vm_mid = 0.5 * (density[1,n-1] + density[0,n-2]) * df
 let vm_var = mean(vm_mid) * length(vm_mid)
 
 * sampled terms, referred to the C2V output
-* plate node: C0, 40 fF of wire and about 15 fF of switch junctions; Cfb 500 fF
+* The plate node is C0 with 40 fF of wire and about 15 fF of switch junctions.
 let kt = 1.380649e-23 * op1.kelvin
 let plate_node = 0.55e-12
 let cfb = 0.5e-12
 let plate_var = (2 * 0.495e-12 / cfb) ^ 2 * vm_var + 2 * (0.495e-12 / cfb) ^ 2 * kt / plate_node
-* X and Y joined: Cs, C1 and about 50 fF; Y alone: C1 and about 30 fF
+* X and Y joined carry Cs, C1 and about 50 fF, and Y alone carries C1 and about 30 fF.
 let derivative_var = kt * (1 / 2.05e-12 + 1 / 1.03e-12) / ac1.alpha ^ 2
 
 let to_density = sqrt(2 / 30e3) / 10.8e-3 * 1e6

@@ -87,7 +87,6 @@ foreach case fast slow pd
     let error = abs(current / op1.reference_{$out} - 1)
     let late = vecmax(time * (error gt 0.05))
     let worst = max(worst, late)
-    let worst = max(worst, time[$&last] * (error[$&last] gt 0.05))
   end
   let error = abs(v(vm{$case}) / op1.reference_vm - 1)
   let worst = max(worst, vecmax(time * (error gt 0.01)))
