@@ -3,29 +3,21 @@
 
 * bias mirror
 * 0.5 uA in from the bias block
-* Every nfet copy of ibias has about 0.12 V of poly in its source, so the copies follow
-* resistor ratios across the model bins and the folding sinks make a quarter of their noise.
-xbias_diode ibias ibias diode_s vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdegen_diode diode_s vss vss sky130_fd_pr__res_high_po w=0.35 l=262.2
+xbias_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * 0.5 uA, copy of the diode
-xbias_p_sink bias_p ibias bias_p_s vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdegen_bias_p bias_p_s vss vss sky130_fd_pr__res_high_po w=0.35 l=262.2
+xbias_p_sink bias_p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * w of 7 keeps it in the tail's model bin
 xbias_p_diode bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=1 as=2.03 ad=2.03 ps=14.58 pd=14.58
 
 * cascode gate references
 * 0.28 uA
-xcascode_p_sink cascode_p ibias cascode_p_s vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdegen_cascode_p cascode_p_s vss vss sky130_fd_pr__res_high_po w=0.35 l=459
+xcascode_p_sink cascode_p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * weak diode, leaves 0.2 to 0.3 V across the top mirror
 xcascode_p_diode cascode_p cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * 0.18 uA
 xcascode_n_source cascode_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 as=2.03 ad=2.03 ps=14.58 pd=14.58
-* two weak diodes in series, to lift the folding nodes over the sink resistors
-* The folding nodes sit at 0.17 V (ss_cold) to 0.33 V (ff_hot), so the sinks are at the edge of
-* saturation at ss_cold and the input pair keeps 0.36 V at ff_hot.
-xcascode_n_diode cascode_n cascode_n cascode_n_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcascode_n_stack cascode_n_mid cascode_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* weak diode, leaves 0.1 V or more across the folding sinks at ss_cold
+xcascode_n_diode cascode_n cascode_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * input pair and tail
 * 7.2 uA at tt
@@ -36,11 +28,9 @@ xinput_mass fold_mass mass tail tail sky130_fd_pr__pfet_01v8_lvt w=140 l=0.5 as=
 xinput_ref fold_ref vmq tail tail sky130_fd_pr__pfet_01v8_lvt w=140 l=0.5 as=40.6 ad=40.6 ps=280.58 pd=280.58
 
 * folding sinks and cascodes
-* 5.3 uA each at tt, and 1.4 to 1.8 uA folds over the corners
-xsink_mass fold_mass ibias sink_mass_s vss sky130_fd_pr__nfet_01v8 w=9 l=2 as=2.61 ad=2.61 ps=18.58 pd=18.58
-xdegen_sink_mass sink_mass_s vss vss sky130_fd_pr__res_high_po w=0.35 l=24.96
-xsink_ref fold_ref ibias sink_ref_s vss sky130_fd_pr__nfet_01v8 w=9 l=2 as=2.61 ad=2.61 ps=18.58 pd=18.58
-xdegen_sink_ref sink_ref_s vss vss sky130_fd_pr__res_high_po w=0.35 l=24.96
+* 5.3 uA each, so 1.8 uA folds at tt and 0.8 uA at ff_hot
+xsink_mass fold_mass ibias vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 as=2.61 ad=2.61 ps=18.58 pd=18.58
+xsink_ref fold_ref ibias vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 as=2.61 ad=2.61 ps=18.58 pd=18.58
 * short, so the folding node pole stays above 10 MHz
 xcascode_mass mirror cascode_n fold_mass vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcascode_ref stage1 cascode_n fold_ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -56,8 +46,7 @@ xcascode_top_out stage1 cascode_p top_out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 
 * standard-threshold pfet, so stage1 sits near 0.5 V at ss_cold and both stacks have room
 xdriver out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
 * 3.6 uA, sized for the read load
-xdriver_sink out ibias driver_sink_s vss sky130_fd_pr__nfet_01v8 w=5.8 l=2 as=1.682 ad=1.682 ps=12.18 pd=12.18
-xdegen_driver_sink driver_sink_s vss vss sky130_fd_pr__res_high_po w=0.35 l=36
+xdriver_sink out ibias vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=2 as=1.682 ad=1.682 ps=12.18 pd=12.18
 
 * compensation
 * 1.1 pF, read GBW 5.7 MHz at ss_cold and 9 MHz at tt, read PM 80 deg or more

@@ -6,4 +6,4 @@ The folding sinks are the cause. Each carries 5.3 uA in moderate inversion, beca
 
 This is not fixed in the present cut. Source degeneration of the sinks with res_high_po (about 33 kOhm, 0.18 V), fed from a degenerated reference branch, would cut their thermal noise about three times. Longer sinks would cut the flicker part. Meeting 300 ug/rtHz with margin also needs more gm1 than the 16 uA budget gives at the present split.
 
-The sinks were later degenerated, and the estimate now includes every source of the read path (see c2v-noise-read-path.md).
+The estimate now includes every source of the read path, and degenerated sinks were tried and taken out again (see c2v-noise-read-path.md).
