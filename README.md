@@ -12,7 +12,7 @@ simultaneously.
                         one C2V, shared                 one of each per axis (x, y, z)
   transducer       +------------------+        +------------+   +------------+   +------------+
   mass  ---------->|  c2v_core        |------->| derivative |-->| gain_stage |-->| excitation |--> plates
-  (3 axes,         |  Cfb 500 fF,     | c2v_out|  Cs, hold  |   |  kd = 8,   |   |  VB, vss,  |    of the
+  (3 axes,         |  Cfb 500 fF,     | c2v_out|  Cs, hold  |   |  kd = 4,   |   |  VB, vss,  |    of the
    6 plates)       |  reset to vmq    |        |  switches  |   |  autozero  |   |  vm, gain  |    axis
                    +------------------+        +------------+   +------------+   +------------+
                           ^                          ^                 ^                ^
@@ -82,6 +82,14 @@ block groups jitters by a few uA from period to period in the simulation while t
 | change of the y read while x rings (mg) | 10.07 | 21.02 | 17.43 |
 <!-- end of results -->
 
+Over its range the channel damps much as it does for small signals. The range testbench puts an 8 g
+step on y and the overload testbench a 16 g step on x together with a 24 g, 100 us shock on z, both at
+every corner. The derivative keeps S[n-1] on a node that is coupled to the gain stage's summing node,
+so whenever the gain stage saturates at the instants that store it, the next Vctrl is wrong. With kd = 4
+that stays clear of the 8 g range. Beyond it the overload still decays, about 0.83 a ring cycle instead of
+about 0.67, the gain-stage outputs still reach the rails, and their common mode moves by up to about
+0.1 V. The fix, holds referred to fixed potentials, is open (doc/notes/derivative-memory-saturation.md).
+
 Rows that are not met yet, and parts of the specification not built yet, are listed in
 [signoff/pending](signoff/pending).
 
@@ -103,7 +111,9 @@ and this passes the tests (pytest, then `signoff run` on each configuration in s
     python3 -m pip install -r requirements.txt && make test
 
 Other targets: `make corners` runs the channel at tt, ss_cold and ff_hot, `make mc SEED=7` at tt with
-mismatch, and `make wake` from power-down release at ss_cold.
+four mismatch samples, and `make wake` from power-down release at ss_cold. `make mc` holds every sample
+to the channel's shrink and supply limits through the sweep's own rows (benches/mc.toml), prints each
+sample's figures and fails when a sample misses.
 
 ## Layout of the repository
 
@@ -111,8 +121,8 @@ mismatch, and `make wake` from power-down release at ss_cold.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level woodamp.spice |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | testbenches: plain ngspice decks, the channel driver, the transducer model and the co-simulation wrapper |
+| benches/ | testbenches: plain ngspice decks, the channel driver, the transducer model, the co-simulation wrapper and the mismatch sweep's configuration |
 | woodamp/ | measurement code (waveforms, ringing envelope, settling) |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
-| tests/ | tests of the measurement code and the transducer, with their cases |
+| tests/ | tests of the measurement code and the transducer, with their cases, and the planted faults |
 | tools/ | plots and the README results table |
