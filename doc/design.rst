@@ -200,7 +200,7 @@ below which nothing changes. Every channel deck sets gmin = 1e-15, because the d
 (doc/notes/channel-rest-jitter.md).
 
 The same driver runs the channel under other inputs. ``--event`` gives each axis a step or a
-half-sine shock at the start of period 8. The range testbench puts an 8 g step on y for 100
+half-sine shock at the start of period 8. The range testbench puts an 8 g step on y for 60
 periods, and the overload testbench a 16 g step on x and a 24 g, 100 us shock on z at the same
 instant, for 80 periods. Both print each driven axis's ring shrink and decay per ring cycle, the
 largest excursion of the undriven axes, the plate levels while the plates sit on their gain

@@ -192,8 +192,9 @@ through by a reviewer who had only the specification and the changed plan.
      - At kd = 4 the stage still saturates at ss_cold near 6 to 7 g of ringing, saturation at R.t4
        also corrupts the memory, and shocks beyond the range recover slowly (review of kd = 4).
      - major
-     - Accepted for the 8 g range, which the range testbench holds at every corner. The holds
-       referred to fixed potentials are the fix beyond it.
+     - Accepted for the 8 g range, which the range testbench holds at every corner (shrink 8.9
+       to 23.7 in 60 periods, 0.64 to 0.73 a ring cycle). The holds referred to fixed potentials
+       are the fix beyond it.
      - ``range`` and ``overload`` at every corner; derivative_holds in signoff/pending.
    * - 24
      - With the plan's noise the model's settling time reads the length of its run (review of

@@ -113,7 +113,9 @@ and this passes the tests (pytest, then `signoff run` on each configuration in s
 Other targets: `make corners` runs the channel at tt, ss_cold and ff_hot, `make mc SEED=7` at tt with
 four mismatch samples, and `make wake` from power-down release at ss_cold. `make mc` holds every sample
 to the channel's shrink and supply limits through the sweep's own rows (benches/mc.toml), prints each
-sample's figures and fails when a sample misses.
+sample's figures and fails when a sample misses. Since that change `make mc` has not been run to its end,
+because a 100-period channel run takes about 38 minutes on one thread of the present machine
+(doc/notes/channel-run-time.md), so no mismatch result of the channel is recorded yet.
 
 ## Layout of the repository
 

@@ -46,3 +46,19 @@ the range the memory error is still there (the overload decays at 0.83 a cycle i
 to 115 mV. Both need the derivative's holds to be referred to fixed potentials, as in the plan's
 ping-pong holds, so that a saturated summing node cannot reach them. An output limit belongs in
 the stage only after that, since before it any limit lowers the level at which the memory breaks.
+
+With every repair of this round in the channel (the C2V's wider pair, the gain stage's trim and
+autozero changes, kd = 4), the range and overload testbenches gave (signoff sim, schematic,
+2026-12-21, range over 60 periods and overload over 80):
+
+| Testbench and corner | Driven axis: shrink, ratio a ring cycle | Other axis | Held common mode |
+|---|---|---|---|
+| range, tt | y: 16.4, 0.668 | 0.79 nm | 9.7 mV |
+| range, ss_cold | y: 8.9, 0.733 | 0.79 nm | 8.7 mV |
+| range, ff_hot | y: 23.7, 0.639 | 1.03 nm | 38.7 mV |
+| overload, tt | x: 8.5, 0.814; z: 12.6, 0.749 | y: 10.0 nm | 135 mV |
+| overload, ss_cold | x: 7.4, 0.821; z: 4.15, 0.861 | y: 6.4 nm | 281 mV |
+| overload, ff_hot | x: 9.2, 0.828; z: 12.3, 0.754 | y: 12.1 nm | 87 mV |
+
+The largest displacement was 13.6 % of the gap over the range and 29.1 % in the overload. A 1 g
+step's first ring envelope is 14.1 to 14.5 nm at the three corners (channel, same day).

@@ -17,3 +17,9 @@ trim testbench, held Vctrl in mV at the end of the third period after release (s
 | 11111 | -20.80 | -14.72 | -22.80 |
 
 Code 00000 raises Vctrl and 11111 lowers it. At ss_cold the 01111 code still lands 0.47 mV below 10000, about 1.3 LSB from where it belongs, so the monotonic row is not met there. The testbench runs at reltol 1e-4 because at the default tolerance code 10000 moved by up to 3 mV between runs that differ only in devices that code leaves untouched.
+
+With kd lowered to 4 the feedback capacitors doubled, so every trim element was made twice as wide
+to keep about 1 mV a step. The sign element then came out about one unit short at every corner
+(code 01111 read 0.1 to 0.3 mV below 10000), so it got a second bit-0 pair. The trim testbench then
+gave 15.8 to 24.9 mV each way and a monotonic code at tt, ss_cold and ff_hot, and at ss, 1.98 V,
+-40 C and ff, -40 C (signoff sim, schematic, 2026-12-21).
