@@ -28,7 +28,7 @@ CHANNEL_FIGURES = {
     "xp2_d3_v": "x plate 2 at the end of D.t3 (V)",
 }
 RANGE_FIGURES = {
-    "ring_shrink": "y ring shrink in 100 periods",
+    "ring_shrink": "y ring shrink in 60 periods",
     "decay_per_cycle": "y envelope ratio a ring cycle",
     "other_peak_nm": "largest x or z excursion (nm)",
     "peak_gap_pct": "largest displacement (% of the gap)",

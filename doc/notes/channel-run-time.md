@@ -12,4 +12,5 @@ some devices but no time points.
 
 Fix: the channel, range and overload testbenches now have 100 minutes each, the hold and wake runs
 60 and the offset runs 40, and the range run covers 60 periods instead of 100. The whole sign-off
-then takes about an hour on 8 cores, against the 30 minutes aimed at.
+then took 56 minutes on 8 cores in a clean clone (.ci/run, 3345 s, at commit 84777da), against
+the 30 minutes aimed at.
