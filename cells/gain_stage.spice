@@ -38,8 +38,8 @@ xload2 outp cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.
 xc1 sum1 inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xc2 sum2 inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * about 60 fF, set in kd_tran for kd = 4 with alpha, finite gain and the input parasitics
-* A larger kd saturates the stage at the hold instants above about 3 g of ringing, which
-* corrupts the derivative's memory (doc/notes/derivative-memory-saturation.md).
+* At kd = 8 the stage saturated at the hold instants within the 8 g range, which corrupts the
+* derivative's memory (doc/notes/derivative-memory-saturation.md).
 xcf1 sum1 outn sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xcf2 sum2 outp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 
