@@ -37,13 +37,13 @@ xread sense_vdd 0 mass_read out_read vmq_read reset_off ibias_read c2v_core
 rhold_read out_read mass_read 1e9
 cplates_read mass_read vb 2.97p
 cpad_read mass_read 0 2.33p
-xsample_read out_read sample_read sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xgain_input_read sample_read 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xsample_read out_read sample_read sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
+xhold_read sample_read 0 sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 rsample_read sample_read 0 1e9
-xsample_y_read out_read float_y_read sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xsample_y_read out_read float_y_read sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
 cfloat_y_read float_y_read 0 20f
 rfloat_y_read float_y_read 0 1e9
-xsample_z_read out_read float_z_read sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xsample_z_read out_read float_z_read sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
 cfloat_z_read float_z_read 0 20f
 rfloat_z_read float_z_read 0 1e9
 cwire_read out_read 0 50f
@@ -54,13 +54,13 @@ vprobe_reset vmq_bias_reset vmq_reset 0 ac 1
 xreset vdd 0 mass_reset out_reset vmq_reset reset_on ibias_reset c2v_core
 cplates_reset mass_reset vb 2.97p
 cpad_reset mass_reset 0 2.33p
-xsample_reset out_reset sample_reset sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xgain_input_reset sample_reset 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xsample_reset out_reset sample_reset sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
+xhold_reset sample_reset 0 sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 rsample_reset sample_reset 0 1e9
-xsample_y_reset out_reset float_y_reset sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xsample_y_reset out_reset float_y_reset sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
 cfloat_y_reset float_y_reset 0 20f
 rfloat_y_reset float_y_reset 0 1e9
-xsample_z_reset out_reset float_z_reset sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xsample_z_reset out_reset float_z_reset sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
 cfloat_z_reset float_z_reset 0 20f
 rfloat_z_reset float_z_reset 0 1e9
 cwire_reset out_reset 0 50f

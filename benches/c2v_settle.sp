@@ -45,13 +45,13 @@ cpad mass 0 2.33p
 xc2v vdd 0 mass out vmq rst ibias c2v_core
 
 * derivative inputs and wire
-xsample out sample sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xgain_input sample 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xsample out sample sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
+xhold sample 0 sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 rsample sample 0 1g
-xsample_y out float_y sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xsample_y out float_y sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
 cfloat_y float_y 0 20f
 rfloat_y float_y 0 1g
-xsample_z out float_z sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xsample_z out float_z sky130_fd_pr__cap_mim_m3_1 w=24.33 l=24.33
 cfloat_z float_z 0 20f
 rfloat_z float_z 0 1g
 cwire out 0 50f

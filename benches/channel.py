@@ -27,7 +27,7 @@ MASS_PAD = "2p"
 
 AXES = "xyz"
 AXIS_SWITCHES = ["g", "m", "vb1", "vb2", "gnd2", "clamp", "conn", "az"]
-SHARED_SWITCHES = {24: "ref", 25: "force", 26: "gnd1", 27: "rst"}
+SHARED_SWITCHES = {24: "ref", 25: "force", 26: "gnd1", 27: "rst", 28: "xmerge", 29: "ymerge", 30: "zmerge"}
 SUPPLIES = ["bias", "c2v", "gain", "sw", "logic"]
 
 
@@ -37,7 +37,7 @@ def control_names():
         for index, switch in enumerate(AXIS_SWITCHES):
             names[8 * axis + index] = letter + switch
     names.update(SHARED_SWITCHES)
-    return [names[bit] for bit in range(28)]
+    return [names[bit] for bit in range(len(names))]
 
 
 def first_edge_after(when):
@@ -80,7 +80,7 @@ def acceleration(start, size, shock_us=None):
     return "pwl(" + " ".join(f"{t:.9g} {a:.6g}" for t, a in points) + ")"
 
 
-def deck(mode, periods, corner=None, events=(("x", 1.0, None),)):
+def deck(mode, periods, corner=None, events=(("x", 1.0, None),), gear=False):
     """The channel deck. With no corner it is the plain offset deck that signoff runs itself."""
     plain = corner is None
     vdd, vb = ("{vdd}", "{vb}") if plain else (corner["vdd"], corner["vb"])
@@ -154,13 +154,16 @@ def deck(mode, periods, corner=None, events=(("x", 1.0, None),)):
         f"cpad mass 0 {MASS_PAD}",
         "",
         "* trim codes at mid-code 10000",
-        f"xdut vdd_bias vdd_c2v vdd_gain vdd_sw 0 vb pd mass xp1 xp2 yp1 yp2 zp1 zp2 {ports} ctl_ref ctl_force ctl_gnd1 ctl_rst {trims} woodamp",
+        f"xdut vdd_bias vdd_c2v vdd_gain vdd_sw 0 vb pd mass xp1 xp2 yp1 yp2 zp1 zp2 {ports} ctl_ref ctl_force ctl_gnd1 ctl_rst ctl_xmerge ctl_ymerge ctl_zmerge {trims} woodamp",
         "",
         # gmin leaks about 1 pA off each held summing node and moved a held Vctrl by 1 mV a period.
         # S is a difference of two C2V samples near 0.6 V, so reltol sets its jitter (1.2 mV at 2e-3,
         # 0.13 mV at 1e-4 and at 2e-5). The step runs keep 2e-3 to stay under 1000 time points a
-        # period, and the rest, hold and wake runs, which read mV, use 1e-4.
-        f".options reltol={2e-3 if mode == 'step' else 1e-4:g} gmin=1e-15",
+        # period, and the rest, hold and wake runs, which read mV, use 1e-4. The range run integrates
+        # with gear (--gear), because the trapezoidal rule stopped on "timestep too small" there at
+        # ss_cold, at the same instant with ten times the iteration limit. Gear takes about 30 %
+        # more time points, so the other runs keep the trapezoidal rule.
+        f".options reltol={2e-3 if mode == 'step' else 1e-4:g} gmin=1e-15" + (" method=gear" if gear else ""),
         f".tran 1u {stop:.9g} 0 1u uic",
     ]
     if plain:
@@ -383,6 +386,7 @@ def main():
                              "the end of x's first damping phase; hold: the mass at rest for ten periods after z takes "
                              "its plates; wake: power-down released with the mass at rest, up to z's first damping")
     parser.add_argument("--periods", type=int, default=100)
+    parser.add_argument("--gear", action="store_true", help="integrate with gear instead of the trapezoidal rule")
     parser.add_argument("--event", action="append", type=event, metavar="AXIS:step:G or AXIS:shock:G:US",
                         help="an acceleration step of G, or a half-sine shock of G peak lasting US, at the start of "
                              f"period {STEP_PERIOD}; several events drive several axes (default x:step:1)")
@@ -401,7 +405,7 @@ def main():
     events = args.event or [("x", 1.0, None)]
     if len({axis for axis, _, _ in events}) < len(events):
         sys.exit("channel: one event an axis")
-    text, stop, step_at = deck(args.mode, args.periods, corner, events)
+    text, stop, step_at = deck(args.mode, args.periods, corner, events, args.gear)
     log = run(folder, text)
     points = None
     for line in log.splitlines():

@@ -18,11 +18,12 @@ vref ref 0 0
 vforce force 0 0
 vclamp clamp 0 {vdd}
 vconn conn 0 0
+vmerge merge 0 {vdd}
 
 .include "cells/gain_stage.spice"
 
 * derivative as the source, core split at its three loop nodes
-xder vdd 0 in vm clamp conn yp yn derivative
+xder vdd 0 in vm clamp conn merge yp yn derivative
 xgain vdd 0 ibias yp yn vb az ref force outp outn vdd 0 0 0 0
 + gate1 gate2 sum1 sum2 cmgate cmc cmref gain_stage_core
 

@@ -6,8 +6,9 @@ C2V read noise at the output, with CDS and every sampled kT/C, an estimate
 * The output noise density is weighted by the CDS transfer 4 sin^2(pi f T) between the
 * baseline and signal samples (T = 7 ticks) before it is integrated. Two sampled terms are
 * added. When m opens at R.t3, vm and the plate switches leave their noise on the x plates,
-* and the step moves it onto the output with 2 C0 / Cfb. The clamp opening at R.t4 and the
-* hold opening at R.t11 leave kT/C on Y, which the derivative sees behind its divider alpha.
+* and the step moves it onto the output with 2 C0 / Cfb. The clamp opening at R.t4, the hold
+* opening at R.t11 and the split of the memory at R.t2 each leave kT/C, which the derivative sees
+* behind its divider alpha.
 * KLU breaks .noise, so the sparse solver is named.
 .options sparse
 .param c0=0.495p
@@ -49,10 +50,10 @@ cw_yp2 yp2 0 40f
 cw_zp1 zp1 0 40f
 cw_zp2 zp2 0 40f
 
-* derivatives: x joined to its hold, y and z holding
-xder_x vdd 0 c2v_out vm 0 high dx_p dx_n derivative
-xder_y vdd 0 c2v_out vm 0 0 dy_p dy_n derivative
-xder_z vdd 0 c2v_out vm 0 0 dz_p dz_n derivative
+* derivatives: x sampling onto its hold, y and z merged with their gain stages
+xder_x vdd 0 c2v_out vm 0 high 0 dx_p dx_n derivative
+xder_y vdd 0 c2v_out vm 0 0 high dy_p dy_n derivative
+xder_z vdd 0 c2v_out vm 0 0 high dz_p dz_n derivative
 
 * gain stages holding, trim code 10000
 xgain_x vdd 0 ib_gx dx_p dx_n vb 0 0 0 gx_p gx_n high 0 0 0 0 gain_stage
@@ -98,7 +99,7 @@ end
 
 * derivative divider alpha
 ac lin 1 10k 10k
-let alpha = mag(v(dx_p) / v(c2v_out))
+let alpha = mag(v(xder_x.hsig) / v(c2v_out))
 
 * C2V output, CDS weighted
 noise v(c2v_out) iprobe dec 40 10 1g
@@ -129,8 +130,9 @@ let kt = 1.380649e-23 * op1.kelvin
 let plate_node = 0.55e-12
 let cfb = 0.5e-12
 let plate_var = (2 * 0.495e-12 / cfb) ^ 2 * vm_var + 2 * (0.495e-12 / cfb) ^ 2 * kt / plate_node
-* X and Y joined carry Cs, C1 and about 50 fF, and Y alone carries C1 and about 30 fF.
-let derivative_var = kt * (1 / 2.05e-12 + 1 / 1.03e-12) / ac1.alpha ^ 2
+* X and the hold carry Cs, CH and about 40 fF, the hold alone CH and about 30 fF, and the gain-stage
+* input after the split C1 and about 30 fF.
+let derivative_var = kt * (1 / 3.24e-12 + 1 / 2.03e-12 + 1 / 0.53e-12) / ac1.alpha ^ 2
 
 let to_density = sqrt(2 / 30e3) / 10.8e-3 * 1e6
 let total_var = noise1.cds_var + plate_var + derivative_var

@@ -4,7 +4,7 @@
 
 module seq_cosim (
     input  wire [1:0]  in,
-    output wire [27:0] out
+    output wire [30:0] out
 );
     reg clk;
 

@@ -34,14 +34,12 @@ xload1 outn cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.
 xload2 outp cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * input and feedback capacitors
-* 1 pF, sets alpha with the derivative's 1 pF
-xc1 sum1 inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc2 sum2 inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* about 60 fF, set in kd_tran for kd = 4 with alpha, finite gain and the input parasitics
-* At kd = 8 the stage saturated at the hold instants within the 8 g range, which corrupts the
-* derivative's memory (doc/notes/derivative-memory-saturation.md).
-xcf1 sum1 outn sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-xcf2 sum2 outp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+* 0.5 pF against the derivative's 2 pF hold, so that 4/5 of each new sample reaches the memory
+xc1 sum1 inp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xc2 sum2 inn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* about 20 fF, set in kd_tran for kd = 4 with the two dividers, finite gain and the parasitics
+xcf1 sum1 outn sky130_fd_pr__cap_mim_m3_1 w=2.86 l=2.86
+xcf2 sum2 outp sky130_fd_pr__cap_mim_m3_1 w=2.86 l=2.86
 
 * autozero
 * lvt pfets, because a regular pfet has under 0.2 V of overdrive at 1.2 V and ss_cold
@@ -49,6 +47,10 @@ xcf2 sum2 outp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 * 0.35 um device leaked about 20 pA across Cf, taking a quarter of the held Vctrl in one period.
 xaz1 sum1 nazf outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xaz2 sum2 nazf outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* nfet halves, because an output clipped near ground left the pfet without overdrive, and at
+* ss_cold the summing node was still 2.4 mV off when the memory split one tick later
+xaz1n sum1 azf outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xaz2n sum2 azf outp vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * autozero also closes during force
 xnorp1 norm az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -63,6 +65,13 @@ xforce1 outn forceb vb vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 a
 xforce2 outp forceb vb vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 * the control node sits near 0.7 V, so an nfet passes it
 xforcecm cmc force cmref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* output limit
+* Diode-connected lvt pfets across the outputs conduct once they differ by about |Vt|, which
+* keeps the clipped output off its rail, so the CMFB holds the common mode in overload. The
+* memory no longer depends on the summing node, so a clipped period only limits its own Vctrl.
+xlim1 outn outn outp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xlim2 outp outp outn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * CMFB sense capacitors
 * 20 fF each, small because every fF on the outputs slows the amplify phase
@@ -95,7 +104,7 @@ xrefdum cmc refb cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.12
 * bit), so the gate stops at VB or below and the device never conducts into the autozero loop.
 * After release a slow nfet drops the gate to 0, and the gate-drain overlap moves the charge
 * onto the summing node once the offset is already stored. Bits 3 to 0 add 8, 4, 2 and 1 units
-* on sum1 (bit 0 is the difference of 1.512 um on sum1 and 1.008 um on sum2). When bit 4 is
+* on sum1 (bit 0 is the difference of 0.756 um on sum1 and 0.504 um on sum2). When bit 4 is
 * clear, the sign element adds 16 units on sum2, built as a copy of bits 3 to 0 plus bit-0
 * pairs, so that the 01111 to 10000 step compares like devices. Mid-code 10000 moves no trim
 * charge at all.
@@ -119,22 +128,22 @@ xtrclr3 trg3 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218
 xtraz4 vb azf trp4 vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xtrset4 trp4 trim4b trg4 vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xtrclr4 trg4 nazf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtc0 sum1 trg0 vb vss sky130_fd_pr__nfet_01v8 w=1.512 l=0.15 as=0.4385 ad=0.4385 ps=3.604 pd=3.604
-xtc1 sum1 trg1 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
-xtc2 sum1 trg2 vb vss sky130_fd_pr__nfet_01v8 w=2.016 l=0.15 as=0.5846 ad=0.5846 ps=4.612 pd=4.612
-xtc3 sum1 trg3 vb vss sky130_fd_pr__nfet_01v8 w=4.032 l=0.15 as=1.169 ad=1.169 ps=8.644 pd=8.644
-xtc0n sum2 trg0 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
+xtc0 sum1 trg0 vb vss sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 as=0.2192 ad=0.2192 ps=2.092 pd=2.092
+xtc1 sum1 trg1 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
+xtc2 sum1 trg2 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
+xtc3 sum1 trg3 vb vss sky130_fd_pr__nfet_01v8 w=2.016 l=0.15 as=0.5846 ad=0.5846 ps=4.612 pd=4.612
+xtc0n sum2 trg0 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
 * sign element, a copy of bits 3 to 0 on the other node plus two bit-0 pairs
 * The copy with one pair came out about one unit short at every corner.
-xtc4s3 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=4.032 l=0.15 as=1.169 ad=1.169 ps=8.644 pd=8.644
-xtc4s2 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=2.016 l=0.15 as=0.5846 ad=0.5846 ps=4.612 pd=4.612
-xtc4s1 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
-xtc4s0 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.512 l=0.15 as=0.4385 ad=0.4385 ps=3.604 pd=3.604
-xtc4s0n sum1 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
-xtc4u sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.512 l=0.15 as=0.4385 ad=0.4385 ps=3.604 pd=3.604
-xtc4v sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.512 l=0.15 as=0.4385 ad=0.4385 ps=3.604 pd=3.604
-xtc4un sum1 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
-xtc4vn sum1 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
+xtc4s3 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=2.016 l=0.15 as=0.5846 ad=0.5846 ps=4.612 pd=4.612
+xtc4s2 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=1.008 l=0.15 as=0.2923 ad=0.2923 ps=2.596 pd=2.596
+xtc4s1 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
+xtc4s0 sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 as=0.2192 ad=0.2192 ps=2.092 pd=2.092
+xtc4s0n sum1 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
+xtc4u sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 as=0.2192 ad=0.2192 ps=2.092 pd=2.092
+xtc4v sum2 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 as=0.2192 ad=0.2192 ps=2.092 pd=2.092
+xtc4un sum1 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
+xtc4vn sum1 trg4 vb vss sky130_fd_pr__nfet_01v8 w=0.504 l=0.15 as=0.1462 ad=0.1462 ps=1.588 pd=1.588
 
 * wire load estimate
 cwsum1 sum1 vss 10f

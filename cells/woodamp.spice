@@ -4,7 +4,7 @@
 + xg xm xvb1 xvb2 xgnd2 xclamp xconn xaz
 + yg ym yvb1 yvb2 ygnd2 yclamp yconn yaz
 + zg zm zvb1 zvb2 zgnd2 zclamp zconn zaz
-+ ref force gnd1 rst
++ ref force gnd1 rst xmerge ymerge zmerge
 + xtrim4 xtrim3 xtrim2 xtrim1 xtrim0 ytrim4 ytrim3 ytrim2 ytrim1 ytrim0 ztrim4 ztrim3 ztrim2 ztrim1 ztrim0
 
 * bias and the shared C2V
@@ -12,17 +12,17 @@ xbias vdd_bias vss vb pd vm vmq ib_c2v ib_gx ib_gy ib_gz bias
 xc2v vdd_c2v vss mass c2v_out vmq rst ib_c2v c2v_core
 
 * x axis
-xderx vdd_sw vss c2v_out vm xclamp xconn xder_p xder_n derivative
+xderx vdd_sw vss c2v_out vm xclamp xconn xmerge xder_p xder_n derivative
 xgainx vdd_gain vss ib_gx xder_p xder_n vb xaz ref force xout_p xout_n xtrim4 xtrim3 xtrim2 xtrim1 xtrim0 gain_stage
 xexcx vdd_sw vss vb vm xout_p xout_n xg xm xvb1 xvb2 gnd1 xgnd2 xp1 xp2 excitation
 
 * y axis
-xdery vdd_sw vss c2v_out vm yclamp yconn yder_p yder_n derivative
+xdery vdd_sw vss c2v_out vm yclamp yconn ymerge yder_p yder_n derivative
 xgainy vdd_gain vss ib_gy yder_p yder_n vb yaz ref force yout_p yout_n ytrim4 ytrim3 ytrim2 ytrim1 ytrim0 gain_stage
 xexcy vdd_sw vss vb vm yout_p yout_n yg ym yvb1 yvb2 gnd1 ygnd2 yp1 yp2 excitation
 
 * z axis
-xderz vdd_sw vss c2v_out vm zclamp zconn zder_p zder_n derivative
+xderz vdd_sw vss c2v_out vm zclamp zconn zmerge zder_p zder_n derivative
 xgainz vdd_gain vss ib_gz zder_p zder_n vb zaz ref force zout_p zout_n ztrim4 ztrim3 ztrim2 ztrim1 ztrim0 gain_stage
 xexcz vdd_sw vss vb vm zout_p zout_n zg zm zvb1 zvb2 gnd1 zgnd2 zp1 zp2 excitation
 

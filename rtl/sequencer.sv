@@ -12,13 +12,15 @@ module sequencer #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        pd,
-    output logic [27:0] ctl
+    output logic [30:0] ctl
 );
 
     // per-axis switches at bits 8a to 8a+7, shared ones above
     localparam int G = 0, M = 1, VB1 = 2, VB2 = 3, GND2 = 4, CLAMP = 5, CONN = 6, AZ = 7;
     localparam int AXIS_BITS = 8;
     localparam int REF = 24, FORCE = 25, GND1 = 26, C2V_RST = 27;
+    // derivative memory joined to the gain-stage input, one bit an axis
+    localparam int MERGE = 28;
     // the hold-off count stops once z has its gain stage
     localparam int HELD_LAST = HOLD_PERIODS + 3;
     localparam int HELD_BITS = $clog2(HELD_LAST + 1);
@@ -28,7 +30,7 @@ module sequencer #(
     logic [3:0]  tick, tick_next;
     logic [2:0]  phase, phase_next;
     logic [HELD_BITS-1:0] held, held_next;
-    logic [27:0] ctl_next;
+    logic [30:0] ctl_next;
 
     // power-down synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -103,8 +105,12 @@ module sequencer #(
                 ctl_next[AXIS_BITS * a + AZ] = 1'b1;
                 ctl_next[AXIS_BITS * a + CLAMP] = 1'b1;
                 ctl_next[AXIS_BITS * a + CONN] = 1'b1;
+                ctl_next[MERGE + a] = 1'b1;
             end else begin
-                if (read && tick_next == 4'd1) ctl_next[AXIS_BITS * a + AZ] = 1'b1;
+                // The memory splits from the gain-stage input at R.t2, halfway through the
+                // autozero, and joins it again one tick after the hold opens.
+                if (read && tick_next >= 4'd1 && tick_next < 4'd3) ctl_next[AXIS_BITS * a + AZ] = 1'b1;
+                if (!((read && tick_next >= 4'd2) || (after && tick_next == 4'd0))) ctl_next[MERGE + a] = 1'b1;
                 if (read && tick_next >= 4'd2 && tick_next < 4'd4) ctl_next[AXIS_BITS * a + CLAMP] = 1'b1;
                 if (read && tick_next >= 4'd3 && tick_next < 4'd11) ctl_next[AXIS_BITS * a + CONN] = 1'b1;
             end
@@ -119,13 +125,14 @@ module sequencer #(
     end
 
     // reset state, as at power-down: plates on vss, every stage forced, C2V in reset
-    function automatic logic [27:0] reset_pattern();
-        logic [27:0] pattern = '0;
+    function automatic logic [30:0] reset_pattern();
+        logic [30:0] pattern = '0;
         for (int a = 0; a < 3; a++) begin
             pattern[AXIS_BITS * a + GND2] = 1'b1;
             pattern[AXIS_BITS * a + AZ] = 1'b1;
             pattern[AXIS_BITS * a + CLAMP] = 1'b1;
             pattern[AXIS_BITS * a + CONN] = 1'b1;
+            pattern[MERGE + a] = 1'b1;
         end
         pattern[FORCE] = 1'b1;
         pattern[GND1] = 1'b1;
@@ -134,7 +141,7 @@ module sequencer #(
     endfunction
 
     // A constant, since an always_comb block with no inputs never runs in some simulators.
-    localparam logic [27:0] CTL_RESET = reset_pattern();
+    localparam logic [30:0] CTL_RESET = reset_pattern();
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
