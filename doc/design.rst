@@ -3,7 +3,7 @@ Woodamp design
 
 Woodamp damps a triaxial accelerometer whose proof mass rings with Q = 2000. Every sample period
 (33.3 us, 30 kHz) the shared C2V reads x, y and z in turn. After each read the axis's derivative
-block and gain stage form Vctrl = kd (S[n] - S[n-1]) with kd = 4, where S[n] is the correlated
+block and gain stage form Vctrl from the change S[n] - S[n-1] with a gain kd = 4, where S[n] is the correlated
 double-sampled C2V output of that axis, and the excitation block puts VB + Vctrl on plate 1 and
 VB - Vctrl on plate 2. The plates of an axis keep their Vctrl in every phase except the axis's own
 read, so the three axes are damped at the same time.
@@ -34,7 +34,7 @@ Operating point
 Sequencer
 ---------
 
-The sequencer (rtl/sequencer.sv) counts ticks and phases and registers one 28-bit control
+The sequencer (rtl/sequencer.sv) counts ticks and phases and registers one 31-bit control
 vector. Each control line reaches its switches through a kit inverter, and every switch cell has
 its own enable inverter. Phases 0, 2 and 4 read x, y and z, and phases 1, 3 and 5 are the reset
 phases that follow them. In the table, R is an axis's read phase and D the reset phase after it,
@@ -65,11 +65,11 @@ and a tick number is the tick at whose start the switch moves.
      - clamp: derivative node to vm
      - R.t2 to R.t4 (baseline sample ends)
    * - 8a + 6
-     - conn: derivative hold node joined
+     - conn: derivative hold joined to the sample node
      - R.t3 to R.t11 (signal sample ends)
    * - 8a + 7
      - az: gain-stage autozero
-     - R.t1 to R.t2
+     - R.t1 to R.t3
    * - 24
      - ref: CMFB refresh, every gain stage
      - D.t0 to D.t2 of every reset phase
@@ -82,6 +82,9 @@ and a tick number is the tick at whose start the switch moves.
    * - 27
      - rst: C2V reset
      - every reset phase and ticks 0 and 1 of each read
+   * - 28 + a
+     - merge: derivative hold joined to the gain-stage input
+     - D.t0 to the next R.t2, and throughout the forced state
 
 Plate 1 stays on VB from the read step through the VB ticks of the reset phase, since both
 connections are the same switch. After reset or power-down release the first period has no reads,
@@ -94,31 +97,48 @@ the plate reconnection, and a sample period of the channel run stays under 1000 
 Derivative and gain stage
 -------------------------
 
-The derivative is passive and keeps its memory as charge, so there are no ping-pong holds to
-match. A 1 pF capacitor Cs couples the C2V output to node X. The gain stage's 1 pF input capacitor
-C1 joins its summing node to the hold node Y. In an axis's read:
+The derivative samples the C2V output onto a hold capacitor that is referred to vm, and keeps its
+memory as the charge of that hold merged with the gain stage's input capacitor. A 1.2 pF
+capacitor Cs couples the C2V output to node X, a 2 pF capacitor CH holds node H against vm, and the
+gain stage's 0.5 pF input capacitor C1 joins its summing node to its input plate Z. In an axis's
+read:
 
-1. The gain stage is autozeroed at R.t1, which resets its feedback capacitors and stores its
-   offset.
-2. X is clamped to vm at R.t2, and at R.t3 Y, which has held vm + alpha S[n-1] since the last read,
-   joins it. C1 then delivers -C1 alpha S[n-1] to the summing node.
-3. The clamp opens at R.t4 (the baseline). The read step moves the C2V output by S[n], and X and Y
-   follow by alpha S[n], where alpha = Cs / (Cs + C1 + parasitics) is about 0.5.
-4. Y is released at R.t11, holding vm + alpha S[n] for the next period.
+1. The gain stage autozeroes from R.t1 to R.t3. H is still merged with Z, so the merged node
+   settles with the summing node at the stage's virtual ground. Its voltage there is the memory
+   M[n-1].
+2. At R.t2 merge opens (the split) while the autozero still holds the summing node, and X is
+   clamped to vm. Z keeps M[n-1] on C1.
+3. At R.t3 samp joins H to the clamped X, which empties it. The clamp opens at R.t4 (the
+   baseline).
+4. The read step moves the C2V output by S[n], and X and H follow by a S[n], where
+   a = Cs / (Cs + CH + parasitics) is about 0.37.
+5. samp opens at R.t11, and at D.t0 merge joins H to Z again. Charge sharing gives the summing
+   node C1 b (vm + a S[n] - M[n-1]) with b = CH / (CH + C1) of about 0.8, and the feedback
+   capacitor of about 17 fF turns it into Vctrl at the outputs.
 
-The summing node has then received C1 alpha (S[n] - S[n-1]), and the feedback capacitor of about
-60 fF turns it into kd (S[n] - S[n-1]) at each output. Every switch's charge injection repeats
-each period and cancels in the difference. What remains is the autozero release and the stored
-offset. A dummy half with its Cs on vm gets the same switch charge, and the stage is pseudo-
-differential with its common mode held at VB by switched-capacitor CMFB. Outside its axis's window
-X floats and follows the C2V output, which does not disturb Y.
+H and Z then float together through the other five phases. The stage may clip and its summing
+node may move, but no switch opens on the merged node until the next autozero has brought the
+summing node back, so the memory becomes M[n] = b (vm + a S[n]) + (1 - b) M[n-1] whatever the
+stage did. In the z domain
 
-The memory on Y is exact only while the summing node sits at virtual ground when Y is released at
-R.t11 and when the next autozero closes. If the stage cannot deliver its output at those instants,
-Y is stored with an error of about the summing node's displacement, and the next Vctrl is wrong.
-This is why kd is 4 and not the plan's 8. At kd = 4 the output stays in range at those instants
-up to about 7 g of ringing, which covers the 8 g range. Beyond it the error returns, the outputs
-reach the rails and the damping falls to about 0.83 a ring cycle (doc/notes/derivative-memory-saturation.md).
+    Vctrl = kd (1 - z^-1) / (1 - (1 - b) z^-1) S
+
+which has no gain at DC and a pole at 1 - b, about 0.2. kd = 4 is the response to the first
+step, and a fifth of each period's Vctrl carries into the next (kd_tran prints it as memory_mv).
+At the 4.01 kHz ring frequency the pole adds about 10 deg of lag and a gain of 1.15, and at the
+Nyquist rate it lowers the gain from 2 kd to 1.67 kd. The lag matters, because the held force
+already lags the velocity by the half period of its hold. With CH of 1 pF (b = 0.67) the channel
+decayed at 0.79 a ring cycle instead of about 0.65, and no kd recovered it. The switch charge at the split
+and the merge repeats every period and settles into a constant that the dummy half, with its Cs
+on vm, cancels to its mismatch. The stage is pseudo-differential with its common mode held at VB
+by switched-capacitor CMFB. Outside its axis's read X floats and follows the C2V output, which
+touches neither H nor Z.
+
+The first design kept S[n-1] on C1 against the summing node and lost it whenever the stage
+clipped at R.t11 (doc/notes/derivative-memory-saturation.md). With the memory independent of the
+stage, the stage also has an output limit. Two diode-connected lvt pfets across the outputs
+conduct once they differ by about |Vt|, which keeps Vctrl within about 0.21 to 0.36 V and keeps
+the clipped output off its rail, so the CMFB holds the common mode in overload.
 
 The stage's output holds through the other five phases, because nothing touches the summing
 nodes. It drives the plates from D.t3 on, after they have been put on VB at D.t1 so that it moves
@@ -142,11 +162,12 @@ Blocks
      - beta-multiplier reference with start-up and power-down, 0.5 uA outputs, Vm divider and
        buffer, vmq filter
    * - derivative
-     - vdd vss in vm clamp conn outp outn
-     - Cs, clamp and hold switches, signal and dummy halves
+     - vdd vss in vm clamp conn merge outp outn
+     - Cs, CH, clamp, samp and merge switches, signal and dummy halves
    * - gain_stage
      - vdd vss ibias inp inn vb az ref force outp outn trim4 ... trim0
-     - single-stage fully differential OTA, C1 and Cf, autozero, CMFB, start-up force, offset trim
+     - single-stage fully differential OTA, C1 and Cf, autozero, CMFB, output limit, start-up force,
+       offset trim
    * - excitation
      - vdd vss vb vm gp gn g m vb1 vb2 gnd1 gnd2 p1 p2
      - plate multiplexer, with matched drivers for the read step and a 1.06 pF capacitor, emptied
@@ -167,8 +188,9 @@ trim4 to trim0 is a 5-bit offset code for each axis, with trim4 as the sign. A s
 gate-overlap charge of a small device onto a summing node at autozero release, onto one node for
 the magnitude bits and onto the other for a clear sign bit. Each gate charges from VB during
 autozero, so no trim device conducts while the offset is stored, and the charge moves only when
-the gate falls after autozero. Code 00000 raises Vctrl and 11111 lowers it. One LSB is about
-1 mV of Vctrl and the range about +-20 mV at tt (trim testbench). The channel ties the code to
+the gate falls after autozero. Code 00000 raises Vctrl and 11111 lowers it. One LSB is 1.2 to
+2.2 mV of Vctrl and the range 23 to 35 mV each way over the corners (trim, signoff sim, schematic,
+2026-12-21). The channel ties the code to
 10000, where nothing large moves.
 
 Testbenches

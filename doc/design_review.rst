@@ -84,9 +84,12 @@ Review of the schematic channel
 -------------------------------
 
 Once the first channel met its rows on the schematic, it was reviewed again against cases that its
-testbenches never ran, and a second reading of the plan added four more. Two changes of the design
-that followed (an output limit in the gain stage, then kd lowered from 8 to 4) were each worked
-through by a reviewer who had only the specification and the changed plan.
+testbenches never ran, and a second reading of the plan added four more. Three changes of the
+design that followed (an output limit in the gain stage, kd lowered from 8 to 4, and then the
+derivative's memory referred to fixed potentials with a diode output limit) were each worked
+through by a reviewer who had only the specification and the changed plan. For the last change the
+reviewer found the charge conservation of the merged memory, its zero at DC, the lag of its pole,
+the switch charge and the leakage of the floating node sound, and raised rows 25 to 32.
 
 .. list-table::
    :header-rows: 1
@@ -104,9 +107,10 @@ through by a reviewer who had only the specification and the changed plan.
      - blocker
      - The cause is the derivative's memory, which is coupled to the gain stage's summing node
        and is stored wrongly whenever the stage saturates at R.t11 or before its autozero. kd is
-       now 4, which keeps the stage in range over the 8 g range. An output limit was tried first
-       and made it worse. Beyond the range the error remains, and the fix (holds referred to
-       fixed potentials) is open.
+       now 4. An output limit was tried first and made it worse. The memory is now the charge of a
+       hold on vm merged with the stage's input capacitor and split only during the autozero, so
+       a clipped stage no longer reaches it, and the stage has a diode output limit (rows 25 to
+       32).
      - ``range`` (8 g step on y) and ``overload`` (16 g step on x with a 24 g, 100 us shock on z),
        every corner; open rows in signoff/pending.
    * - 11
@@ -193,12 +197,72 @@ through by a reviewer who had only the specification and the changed plan.
        also corrupts the memory, and shocks beyond the range recover slowly (review of kd = 4).
      - major
      - Accepted for the 8 g range, which the range testbench holds at every corner (shrink 8.9
-       to 23.7 in 60 periods, 0.64 to 0.73 a ring cycle). The holds referred to fixed potentials
-       are the fix beyond it.
-     - ``range`` and ``overload`` at every corner; derivative_holds in signoff/pending.
+       to 23.7 in 60 periods, 0.64 to 0.73 a ring cycle). The memory referred to fixed
+       potentials (rows 25 to 32) is the fix beyond it.
+     - ``range`` and ``overload`` at every corner.
    * - 24
      - With the plan's noise the model's settling time reads the length of its run (review of
        kd = 4).
      - major
      - Left to the loop model, which must measure settling on a noise-free run.
      - The model testbench, not built yet.
+   * - 25
+     - Joining the hold to the clamped sample node at R.t3, as the plates leave vm, dumps the
+       hold's charge onto vm, and the plates freeze the glitch (review of the merged memory).
+     - major
+     - No change. The hold's bottom plate is on vm, so emptying it into the clamped node moves
+       no net charge onto vm. The clamp's dump of X at R.t2 is as in the first design and settles
+       while the plates still sit on vm.
+     - ``hold`` (rest figures over four mismatch samples) and ``offset`` (40 seeds).
+   * - 26
+     - A limit of VB + 0.3 V cannot be reached at 1.62 V, so the upper output rails first and the
+       common mode falls (review of the merged memory).
+     - major
+     - The limit acts on the difference of the outputs, so the lower output stops about |Vt| below
+       the upper one wherever that sits. Wide diodes (W 5) hold the common mode within 25 mV at
+       ss_cold.
+     - ``gain_overload`` cm_peak_mv and ``overload`` cm_error_mv at every corner.
+   * - 27
+     - Force held only the gain-stage input, so the memory could start up to 0.6 V off after
+       power-down (review of the merged memory).
+     - major
+     - The sequencer closes merge with clamp and conn in the forced state, so the sample node, the
+       hold and the gain-stage input all sit on vm at release, and the reads of the held-off
+       periods fill the memory before any plate takes its gain stage.
+     - ``wake`` (first Vctrl of each axis after power-down release).
+   * - 28
+     - The split leaves kT/C on the 0.5 pF input capacitor, which the noise estimate left out
+       (review of the merged memory).
+     - minor (stretch row)
+     - The noise testbench adds the clamp, hold and split samplings.
+     - ``noise`` at 85 C.
+   * - 29
+     - The model needs a and b at each corner, Cf near 21 fF gives kd 4, and an 8 g step asks for
+       0.32 V of Vctrl (review of the merged memory).
+     - minor
+     - Cf set in kd_tran (about 17 fF), which also prints the carry into the next period. The
+       limit clips the first cycles of an 8 g step. The loop model is not built yet.
+     - ``kd_tran`` and ``range`` at every corner.
+   * - 30
+     - After a clipped period the autozero has one tick before the split, and a residual on the
+       summing node becomes a memory error (review of the merged memory).
+     - minor
+     - Found at ss_cold (2.4 mV left at the split after an output near ground). Each autozero
+       switch has an nfet half.
+     - ``gain_overload`` recovery_mv at every corner.
+   * - 31
+     - From R.t2 to R.t4 the C2V drives Cs straight into the clamp, a heavier load than in the
+       read (review of the merged memory).
+     - minor
+     - No change for the clamp ticks. A c2v_ac run with the 1.2 pF Cs into the clamp (scratch
+       copy, signoff sim, schematic, 2026-12-21) gave read margins of 77.5, 80.9 and 77.3 deg at
+       tt, ss_cold and ff_hot. The read load itself grew to 0.75 pF with CH of 2 pF, and c2v_ac
+       and c2v_settle carry it.
+     - Run once outside CI; ``c2v_ac`` and ``c2v_settle`` as before.
+   * - 32
+     - samp and merge as regular nfets have almost no overdrive 0.25 V above vm at ss_cold (review
+       of the merged memory).
+     - minor
+     - Found at ss_cold (the hold 6.7 mV short of the sample node at R.t11 for S = +0.5 V). samp
+       and merge are lvt nfets.
+     - ``gain_overload`` recovery_mv at every corner.

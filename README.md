@@ -13,13 +13,13 @@ simultaneously.
   transducer       +------------------+        +------------+   +------------+   +------------+
   mass  ---------->|  c2v_core        |------->| derivative |-->| gain_stage |-->| excitation |--> plates
   (3 axes,         |  Cfb 500 fF,     | c2v_out|  Cs, hold  |   |  kd = 4,   |   |  VB, vss,  |    of the
-   6 plates)       |  reset to vmq    |        |  switches  |   |  autozero  |   |  vm, gain  |    axis
+   6 plates)       |  reset to vmq    |        |  on vm     |   |  autozero  |   |  vm, gain  |    axis
                    +------------------+        +------------+   +------------+   +------------+
                           ^                          ^                 ^                ^
         +------+  vm, vmq, ibias                     |                 |                |
         | bias |------------------------------------------------------------------------+
         +------+                                     |                 |                |
-        +---------------------------+  28 control lines through kit inverters           |
+        +---------------------------+  31 control lines through kit inverters           |
         | sequencer, 2.16 MHz,      |---------------------------------------------------+
         | six phases a period       |
         +---------------------------+
@@ -135,11 +135,11 @@ ring prints none, which the table shows as a dash.
 
 Over its range the channel damps much as it does for small signals. The range testbench puts an 8 g
 step on y and the overload testbench a 16 g step on x together with a 24 g, 100 us shock on z, both at
-every corner. The derivative keeps S[n-1] on a node that is coupled to the gain stage's summing node,
-so whenever the gain stage saturates at the instants that store it, the next Vctrl is wrong. With kd = 4
-that stays clear of the 8 g range. Beyond it the overload still decays, about 0.83 a ring cycle instead of
-about 0.67, the gain-stage outputs still reach the rails, and their common mode moves by up to about
-0.1 V. The fix, holds referred to fixed potentials, is open (doc/notes/derivative-memory-saturation.md).
+every corner. The derivative's memory is the charge of a hold on vm merged with the gain stage's input
+capacitor, which a clipped gain stage cannot reach, and two diodes across the gain-stage outputs limit
+Vctrl so that their common mode stays in control. The limit's level follows the diodes' threshold,
+about 0.36 V at ss_cold and 0.21 V at ff_hot, so at ff_hot the shock on z decays slowly and the held
+common mode moves by more than the row allows (signoff/pending).
 
 Rows that are not met yet, and parts of the specification not built yet, are listed in
 [signoff/pending](signoff/pending).

@@ -62,3 +62,38 @@ autozero changes, kd = 4), the range and overload testbenches gave (signoff sim,
 
 The largest displacement was 13.6 % of the gap over the range and 29.1 % in the overload. A 1 g
 step's first ring envelope is 14.1 to 14.5 nm at the three corners (channel, same day).
+
+Attempt 3, which the channel keeps: the memory is referred to fixed potentials. The derivative now
+samples onto a hold CH whose bottom plate is on vm, and the memory is the charge of that hold
+merged with the gain stage's input capacitor C1 (now 0.5 pF). The merged node splits at R.t2,
+halfway through the autozero, and joins again at D.t0, one tick after the hold has left the sample
+node. Between those instants no switch opens on it, so whatever the summing node does in between
+comes back out when the autozero returns it to virtual ground. The memory then follows
+m[n] = b S[n] + (1 - b) m[n-1] with b = CH / (CH + C1), and Vctrl = kd (S[n] - m[n-1]), a
+difference with a pole at 1 - b.
+
+The pole's lag adds to the half period by which the held force already lags. With CH of 1 pF
+(b = 0.67) the full sign-off run on the schematic (2026-12-21, stopped early) gave ring_shrink 22.9,
+18.9 and 31.7 at tt, ss_cold and ff_hot, 0.79 to 0.80 a ring cycle against 0.65 to 0.70 before,
+and the 8 g range step only 5.1 to 6.0. A sampled model of one axis, fitted to the old design's
+0.653 at kd 4, gave 0.766 for b = 0.67 and showed that no kd brings it under 0.68, while b = 0.8
+gives 0.70 at kd 4. CH is now 2 pF and Cs 1.2 pF (a = 0.37), which puts 0.75 pF on the C2V in its
+read. c2v_ac and c2v_settle carry that load, and gave 70.95 deg and 0.048 % at the worst corner
+(signoff sim, schematic, 2026-12-21). The sequencer has one merge bit per axis for it, and the
+autozero lasts two ticks (R.t1 to R.t3). A reviewer who had only the specification and the changed
+plan worked cases through it before the design work (doc/design_review.rst, rows 25 to 32).
+
+Two faults showed in the gain_overload testbench at ss_cold, where S steps by up to 1 V:
+
+- The hold was 6.7 mV short of the sample node at R.t11 for S = +0.5 V, because a regular nfet
+  with 1.62 V on its gate at -40 C has almost no overdrive 0.25 V above vm. samp and merge are now
+  lvt nfets.
+- The summing node was still 2.4 mV off at the split after a period with an output near ground,
+  where the autozero pfet has no overdrive. Each autozero switch now has an nfet half.
+
+With both, the held Vctrl of the second period after the overdrive lies within 2.3 mV of what the
+recursion gives from the input sequence alone, at every corner (gain_overload recovery_mv, signoff
+sim, schematic, 2026-12-21, b = 0.8). The testbench takes the carry and kd from in-range periods
+after the overdrive and checks period 10, the first whose expected Vctrl (about 50 mV) lies well
+inside the output limit's knee, with reltol 1e-4, since at the default the carry read from
+periods of 50 and 10 mV was off by 2 %.

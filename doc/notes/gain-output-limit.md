@@ -19,3 +19,20 @@ the summing node leave virtual ground at a lower signal, which corrupts the deri
 and the channel then rang without decay after an 8 g step at ff_hot
 (derivative-memory-saturation.md). The stage runs at kd = 4 without a limit until the derivative's
 holds no longer depend on the summing node.
+
+With the memory referred to fixed potentials (derivative-memory-saturation.md) a limit no longer
+touches the next period, and the stage has a simple one: two diode-connected lvt pfets (W 5, L 1)
+across the outputs, one for each sign. They conduct once the outputs differ by about |Vt|, which
+keeps the clipped output off its rail, so the CMFB holds the common mode. They carry only
+differential current and need no bias, replica or latch. gain_overload with S stepping by up to 1 V,
+and kd_tran (signoff sim, schematic, 2026-12-21, final sizes):
+
+| Corner | vctrl_peak_mv | cm_peak_mv | recovery_mv | kd |
+|---|---|---|---|---|
+| tt | 278 | 12.3 | -0.29 | 3.99 |
+| ss_cold | 356 | 24.9 | -0.25 | 3.76 |
+| ff_hot | 206 | 19.4 | -2.29 | 4.12 |
+
+W 1 held the common mode to only 53 mV at ss_cold, where the upper output has about 0.38 V of
+headroom and the weak diodes let the lower one run 0.44 V below VB, and W 3 to 33 mV. The knee is
+soft, and at ff_hot its weak-inversion current lowers a 0.1 V Vctrl by a few percent.

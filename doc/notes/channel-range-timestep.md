@@ -1,0 +1,12 @@
+# Channel: range run stopped on "timestep too small" at ss_cold
+
+With the merged derivative memory and the diode output limit, the 8 g range run at ss_cold stopped
+at 1.7365 ms (period 50, z's reset phase, 60 ns before z's plates join its gain stage) with
+"Timestep too small" (signoff run, schematic, 2026-12-21). The waveforms were smooth up to the last
+accepted point, the mass was at 0.78 nm and the control lines settled, so nothing physical
+diverged. With ten times the iteration limit (itl4 = 40) it stopped at the same instant.
+
+The range testbench now integrates with gear (channel.py --gear). The same run then finished with
+ring_shrink 8.04 and 0.744 a ring cycle, every range row met (signoff sim, schematic, 2026-12-21).
+Gear took 1229 time points a period against about 930 for the trapezoidal rule, so the other
+channel runs, which did not show the failure, keep the trapezoidal rule.
