@@ -162,8 +162,9 @@ def deck(mode, periods, corner=None, events=(("x", 1.0, None),), gear=False):
         # period, and the rest, hold and wake runs, which read mV, use 1e-4. The range run integrates
         # with gear (--gear), because the trapezoidal rule stopped on "timestep too small" there at
         # ss_cold, at the same instant with ten times the iteration limit. Gear takes about 30 %
-        # more time points, so the other runs keep the trapezoidal rule.
-        f".options reltol={2e-3 if mode == 'step' else 1e-4:g} gmin=1e-15" + (" method=gear" if gear else ""),
+        # more time points, so the other runs keep the trapezoidal rule. The offset deck (rest) uses
+        # gear too, because one mismatch sample stopped the same way 10 ns into the run.
+        f".options reltol={2e-3 if mode == 'step' else 1e-4:g} gmin=1e-15" + (" method=gear" if gear or mode == "rest" else ""),
         f".tran 1u {stop:.9g} 0 1u uic",
     ]
     if plain:

@@ -26,16 +26,16 @@ cw_c2v c2v_out 0 60f
 xexc_x vdd 0 vb vm vb vb 0 m 0 0 0 0 xp1 xp2 excitation
 xexc_y vdd 0 vb vm vb vb vdd 0 0 0 0 0 yp1 yp2 excitation
 xexc_z vdd 0 vb vm vb vb vdd 0 0 0 0 0 zp1 zp2 excitation
-xder_x vdd 0 c2v_out vm clamp 0 xder_p xder_n derivative
-xder_y vdd 0 c2v_out vm 0 0 yder_p yder_n derivative
-xder_z vdd 0 c2v_out vm 0 0 zder_p zder_n derivative
+xder_x vdd 0 c2v_out vm clamp clamp 0 xder_p xder_n derivative
+xder_y vdd 0 c2v_out vm 0 0 vdd yder_p yder_n derivative
+xder_z vdd 0 c2v_out vm 0 0 vdd zder_p zder_n derivative
 * gain-stage inputs on the derivative holds
-cgain_xp xder_p 0 1p
-cgain_xn xder_n 0 1p
-cgain_yp yder_p 0 1p
-cgain_yn yder_n 0 1p
-cgain_zp zder_p 0 1p
-cgain_zn zder_n 0 1p
+cgain_xp xder_p 0 0.5p
+cgain_xn xder_n 0 0.5p
+cgain_yp yder_p 0 0.5p
+cgain_yn yder_n 0 0.5p
+cgain_zp zder_p 0 0.5p
+cgain_zn zder_n 0 0.5p
 
 * plates on the mass, 40 fF of wire each
 cxp1 xp1 mass 0.495p
