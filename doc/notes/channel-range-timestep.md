@@ -10,3 +10,7 @@ The range testbench now integrates with gear (channel.py --gear). The same run t
 ring_shrink 8.04 and 0.744 a ring cycle, every range row met (signoff sim, schematic, 2026-12-21).
 Gear took 1229 time points a period against about 930 for the trapezoidal rule, so the other
 channel runs, which did not show the failure, keep the trapezoidal rule.
+
+In the clean-clone sign-off run at 07b3276 one of the 40 offset seeds (sample 39) stopped the same
+way 10 ns into its run, at the lvt merge switch of z's derivative. The offset deck integrates with
+gear as well since.
