@@ -37,7 +37,7 @@ xload2 outp cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.
 * 0.5 pF against the derivative's 2 pF hold, so that 4/5 of each new sample reaches the memory
 xc1 sum1 inp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xc2 sum2 inn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-* about 20 fF, set in kd_tran for kd = 4 with the two dividers, finite gain and the parasitics
+* about 17 fF, set in kd_tran for kd = 4 with the two dividers, finite gain and the parasitics
 xcf1 sum1 outn sky130_fd_pr__cap_mim_m3_1 w=2.86 l=2.86
 xcf2 sum2 outp sky130_fd_pr__cap_mim_m3_1 w=2.86 l=2.86
 
