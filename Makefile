@@ -9,7 +9,7 @@ CHANNEL_RUNS := build/signoff/woodamp.sim.channel/spec/channel
 
 .PHONY: build typ corners mc wake test clean
 
-build: build/mems.osdi build/cosim/seq_cosim.so build/offset.sp
+build: build/mems.osdi build/cosim/seq_cosim.so build/offset.sp build/controls/kd_tran.spice
 
 build/mems.osdi: benches/mems.va
 	mkdir -p build
@@ -19,6 +19,10 @@ build/mems.osdi: benches/mems.va
 build/offset.sp: benches/channel.py
 	mkdir -p build
 	$(PYTHON) benches/channel.py --write-offset-deck $@
+
+# The gain-stage testbenches' sequencer stand-ins; benches/controls/ holds their committed copies.
+build/controls/kd_tran.spice: tools/block_controls.py
+	$(PYTHON) tools/block_controls.py build/controls
 
 # Verilator turns the sequencer and its clock into a library that d_cosim loads.
 build/cosim/seq_cosim.so: benches/seq_cosim.v rtl/sequencer.sv

@@ -26,8 +26,11 @@ NM_PER_G = 15.45
 MASS_PAD = "2p"
 
 AXES = "xyz"
+# The sequencer's control lines: eight an axis at 8a to 8a+7, four shared ones, then the
+# derivative memory's merge line of each axis at MERGE + a.
 AXIS_SWITCHES = ["g", "m", "vb1", "vb2", "gnd2", "clamp", "conn", "az"]
-SHARED_SWITCHES = {24: "ref", 25: "force", 26: "gnd1", 27: "rst", 28: "xmerge", 29: "ymerge", 30: "zmerge"}
+SHARED_SWITCHES = {24: "ref", 25: "force", 26: "gnd1", 27: "rst"}
+MERGE = 28
 SUPPLIES = ["bias", "c2v", "gain", "sw", "logic"]
 
 
@@ -36,6 +39,7 @@ def control_names():
     for axis, letter in enumerate(AXES):
         for index, switch in enumerate(AXIS_SWITCHES):
             names[8 * axis + index] = letter + switch
+        names[MERGE + axis] = letter + "merge"
     names.update(SHARED_SWITCHES)
     return [names[bit] for bit in range(len(names))]
 
@@ -142,6 +146,7 @@ def deck(mode, periods, corner=None, events=(("x", 1.0, None),), gear=False):
     for name in controls:
         lines.append(f"xdrv_{name} n_{name} 0 0 vdd_logic vdd_logic ctl_{name} sky130_fd_sc_hd__inv_1")
     ports = " ".join(f"ctl_{letter}{switch}" for letter in AXES for switch in AXIS_SWITCHES)
+    merges = " ".join(f"ctl_{letter}merge" for letter in AXES)
     trims = " ".join(["vdd_logic", "0", "0", "0", "0"] * 3)
     lines += [
         "",
@@ -154,7 +159,7 @@ def deck(mode, periods, corner=None, events=(("x", 1.0, None),), gear=False):
         f"cpad mass 0 {MASS_PAD}",
         "",
         "* trim codes at mid-code 10000",
-        f"xdut vdd_bias vdd_c2v vdd_gain vdd_sw 0 vb pd mass xp1 xp2 yp1 yp2 zp1 zp2 {ports} ctl_ref ctl_force ctl_gnd1 ctl_rst ctl_xmerge ctl_ymerge ctl_zmerge {trims} woodamp",
+        f"xdut vdd_bias vdd_c2v vdd_gain vdd_sw 0 vb pd mass xp1 xp2 yp1 yp2 zp1 zp2 {ports} ctl_ref ctl_force ctl_gnd1 ctl_rst {merges} {trims} woodamp",
         "",
         # gmin leaks about 1 pA off each held summing node and moved a held Vctrl by 1 mV a period.
         # S is a difference of two C2V samples near 0.6 V, so reltol sets its jitter (1.2 mV at 2e-3,

@@ -7,8 +7,10 @@ vvb vbsrc 0 {vb}
 rvb vbsrc vb 1k
 vvm vmsrc 0 {vb/2}
 rvm vmsrc vm 1k
-ibias vdd ibias 0.5u
-cibias ibias 0 1p
+* the stage's current from the channel's bias block, on its own branch of the supply
+vsenseb vdd vddb 0
+xsrc vddb vb ibsrc bias_source
+vib ibsrc ibias 0
 vc2v c2v 0 {vb/2}
 rc2v c2v in 1k
 
@@ -21,6 +23,7 @@ vconn conn 0 0
 vmerge merge 0 {vdd}
 
 .include "cells/gain_stage.spice"
+.include "benches/bias_source.spice"
 
 * derivative as the source, core split at its three loop nodes
 xder vdd 0 in vm clamp conn merge yp yn derivative
@@ -45,6 +48,9 @@ lyn yn vm 1e12
 bcm cmdc 0 v=v(cmref) + 10*((v(outp)+v(outn))/2 - v(vb))
 lcm cmdc cmc 1e12
 
+* the bias block's conducting state
+.nodeset v(xsrc.xbias.vn)=0.61 v(xsrc.xbias.vp)=0.41 v(xsrc.xbias.x)=0.65 v(xsrc.xbias.kill)={vdd}
+
 * plates, 0.495 pF to the mass plus routing
 cplate1 outp 0 0.8p
 cplate2 outn 0 0.8p
@@ -55,11 +61,13 @@ op
 let supply = v(vdd)
 set supply = $&supply
 
-* supply current including the 0.5 uA drawn through ibias, in autozero
+* the stage's supply current, with the current that it draws through ibias, in autozero
 alter vaz dc = $supply
 op
-let idd = -i(vsup)*1e6
+let idd = (-i(vsup) - i(vsenseb) + i(vib))*1e6
 set idd_ua = $&idd
+let ib = i(vib)*1e6
+set ibias_ua = $&ib
 
 * autozero: unity feedback, plates off
 alter cplate1 = 1f
@@ -310,5 +318,6 @@ echo "pm_cm_ref_deg = $pm_cm_ref_deg"
 echo "pm_cm_ref_plates_deg = $pm_cm_refp_deg"
 echo "gain_db = $gain_db"
 echo "idd_ua = $idd_ua"
+echo "ibias_ua = $ibias_ua"
 .endc
 .end

@@ -9,24 +9,17 @@ vvb vbsrc 0 {vb}
 rvb vbsrc vb 1k
 vvm vmsrc 0 {vb/2}
 rvm vmsrc vm 1k
-ibias vdd ibias 0.5u
-cibias ibias 0 1p
+* the stage's current from the channel's bias block, on its own branch of the supply
+.include "benches/bias_source.spice"
+vsenseb vdd vddb 0
+xsrc vddb vb ibsrc bias_source
+vib ibsrc ibias 0
 
-* C2V output stand-in
+* C2V output stand-in and sequencer stand-ins
 * S is 0 for four periods, then +0.5, -0.5, +0.5, -0.5 V (steps of S[n] - S[n-1] up to 1 V),
 * then 0 for five periods and 15 mV in the last. Each level is applied from R.t5 to D.t0 of its period.
-rc2v c2v in 1k
-vc2v c2v 0 pwl(0 {vb/2} 135.6481u {vb/2} 135.6531u {vb/2+0.5000} 138.8889u {vb/2+0.5000}  138.8939u {vb/2} 168.9815u {vb/2} 168.9865u {vb/2-0.5000} 172.2222u {vb/2-0.5000} 172.2272u {vb/2} 202.3148u {vb/2} 202.3198u {vb/2+0.5000} 205.5556u {vb/2+0.5000} 205.5606u {vb/2} 235.6481u {vb/2} 235.6531u {vb/2-0.5000} 238.8889u {vb/2-0.5000} 238.8939u {vb/2} 435.6481u {vb/2} 435.6531u {vb/2+0.0150} 438.8889u {vb/2+0.0150} 438.8939u {vb/2})
-
-* sequencer stand-ins, 5 ns edges
-vforce force 0 pwl(0 0 0.0100u 0 0.0150u {vdd} 33.3333u {vdd} 33.3383u 0)
-vaz az 0 pwl(0.0000u 0 0.0100u 0 0.0150u {vdd} 33.3333u {vdd} 33.3383u 0 33.7963u 0 33.8013u {vdd} 34.7223u {vdd} 34.7273u 0 67.1296u 0 67.1346u {vdd} 68.0556u {vdd} 68.0606u 0 100.4630u 0 100.4680u {vdd} 101.3889u {vdd} 101.3939u 0 133.7963u 0 133.8013u {vdd} 134.7223u {vdd} 134.7273u 0 167.1296u 0 167.1346u {vdd} 168.0556u {vdd} 168.0606u 0 200.4630u 0 200.4680u {vdd} 201.3889u {vdd} 201.3939u 0 233.7963u 0 233.8013u {vdd} 234.7223u {vdd} 234.7273u 0 267.1296u 0 267.1346u {vdd} 268.0556u {vdd} 268.0606u 0 300.4630u 0 300.4680u {vdd} 301.3889u {vdd} 301.3939u 0 333.7963u 0 333.8013u {vdd} 334.7223u {vdd} 334.7273u 0 367.1296u 0 367.1346u {vdd} 368.0556u {vdd} 368.0606u 0 400.4629u 0 400.4679u {vdd} 401.3889u {vdd} 401.3939u 0 433.7962u 0 433.8012u {vdd} 434.7222u {vdd} 434.7272u 0)
-vclamp clamp 0 pwl(0.0000u 0 0.0100u 0 0.0150u {vdd} 33.3333u {vdd} 33.3383u 0 34.2593u 0 34.2643u {vdd} 35.1852u {vdd} 35.1902u 0 67.5926u 0 67.5976u {vdd} 68.5185u {vdd} 68.5235u 0 100.9259u 0 100.9309u {vdd} 101.8519u {vdd} 101.8569u 0 134.2593u 0 134.2643u {vdd} 135.1852u {vdd} 135.1902u 0 167.5926u 0 167.5976u {vdd} 168.5185u {vdd} 168.5235u 0 200.9259u 0 200.9309u {vdd} 201.8519u {vdd} 201.8569u 0 234.2593u 0 234.2643u {vdd} 235.1852u {vdd} 235.1902u 0 267.5926u 0 267.5976u {vdd} 268.5185u {vdd} 268.5235u 0 300.9259u 0 300.9309u {vdd} 301.8519u {vdd} 301.8569u 0 334.2593u 0 334.2643u {vdd} 335.1852u {vdd} 335.1902u 0 367.5926u 0 367.5976u {vdd} 368.5185u {vdd} 368.5235u 0 400.9259u 0 400.9309u {vdd} 401.8518u {vdd} 401.8568u 0 434.2592u 0 434.2642u {vdd} 435.1851u {vdd} 435.1901u 0)
-vconn conn 0 pwl(0.0000u 0 0.0100u 0 0.0150u {vdd} 33.3333u {vdd} 33.3383u 0 34.7222u 0 34.7272u {vdd} 38.4259u {vdd} 38.4309u 0 68.0556u 0 68.0606u {vdd} 71.7593u {vdd} 71.7643u 0 101.3889u 0 101.3939u {vdd} 105.0926u {vdd} 105.0976u 0 134.7222u 0 134.7272u {vdd} 138.4259u {vdd} 138.4309u 0 168.0556u 0 168.0606u {vdd} 171.7593u {vdd} 171.7643u 0 201.3889u 0 201.3939u {vdd} 205.0926u {vdd} 205.0976u 0 234.7222u 0 234.7272u {vdd} 238.4259u {vdd} 238.4309u 0 268.0556u 0 268.0606u {vdd} 271.7593u {vdd} 271.7643u 0 301.3889u 0 301.3939u {vdd} 305.0926u {vdd} 305.0976u 0 334.7222u 0 334.7272u {vdd} 338.4259u {vdd} 338.4309u 0 368.0556u 0 368.0606u {vdd} 371.7593u {vdd} 371.7643u 0 401.3889u 0 401.3939u {vdd} 405.0926u {vdd} 405.0976u 0 434.7222u 0 434.7272u {vdd} 438.4259u {vdd} 438.4309u 0)
-vmerge merge 0 pwl(0.0000u 0 0.0100u 0 0.0150u {vdd} 34.2593u {vdd} 34.2643u 0 38.8889u 0 38.8939u {vdd} 67.5926u {vdd} 67.5976u 0 72.2223u 0 72.2273u {vdd} 100.9259u {vdd} 100.9309u 0 105.5556u 0 105.5606u {vdd} 134.2593u {vdd} 134.2643u 0 138.8889u 0 138.8939u {vdd} 167.5926u {vdd} 167.5976u 0 172.2223u 0 172.2273u {vdd} 200.9259u {vdd} 200.9309u 0 205.5556u 0 205.5606u {vdd} 234.2593u {vdd} 234.2643u 0 238.8889u 0 238.8939u {vdd} 267.5926u {vdd} 267.5976u 0 272.2223u 0 272.2273u {vdd} 300.9259u {vdd} 300.9309u 0 305.5556u 0 305.5606u {vdd} 334.2593u {vdd} 334.2643u 0 338.8889u 0 338.8939u {vdd} 367.5926u {vdd} 367.5976u 0 372.2223u 0 372.2273u {vdd} 400.9259u {vdd} 400.9309u 0 405.5556u 0 405.5606u {vdd} 434.2592u {vdd} 434.2642u 0 438.8889u 0 438.8939u {vdd})
-vref ref 0 pwl(0.0000u 0 38.8889u 0 38.8939u {vdd} 39.8148u {vdd} 39.8198u 0 50.0000u 0 50.0050u {vdd} 50.9259u {vdd} 50.9309u 0 61.1111u 0 61.1161u {vdd} 62.0370u {vdd} 62.0420u 0 72.2222u 0 72.2272u {vdd} 73.1481u {vdd} 73.1531u 0 83.3333u 0 83.3383u {vdd} 84.2593u {vdd} 84.2643u 0 94.4444u 0 94.4494u {vdd} 95.3704u {vdd} 95.3754u 0 105.5556u 0 105.5606u {vdd} 106.4815u {vdd} 106.4865u 0 116.6667u 0 116.6717u {vdd} 117.5926u {vdd} 117.5976u 0 127.7778u 0 127.7828u {vdd} 128.7037u {vdd} 128.7087u 0 138.8889u 0 138.8939u {vdd} 139.8148u {vdd} 139.8198u 0 150.0000u 0 150.0050u {vdd} 150.9259u {vdd} 150.9309u 0 161.1111u 0 161.1161u {vdd} 162.0370u {vdd} 162.0420u 0 172.2222u 0 172.2272u {vdd} 173.1481u {vdd} 173.1531u 0 183.3333u 0 183.3383u {vdd} 184.2593u {vdd} 184.2643u 0 194.4444u 0 194.4494u {vdd} 195.3704u {vdd} 195.3754u 0 205.5556u 0 205.5606u {vdd} 206.4815u {vdd} 206.4865u 0 216.6667u 0 216.6717u {vdd} 217.5926u {vdd} 217.5976u 0 227.7778u 0 227.7828u {vdd} 228.7037u {vdd} 228.7087u 0 238.8889u 0 238.8939u {vdd} 239.8148u {vdd} 239.8198u 0 250.0000u 0 250.0050u {vdd} 250.9259u {vdd} 250.9309u 0 261.1111u 0 261.1161u {vdd} 262.0370u {vdd} 262.0420u 0 272.2222u 0 272.2272u {vdd} 273.1481u {vdd} 273.1531u 0 283.3333u 0 283.3383u {vdd} 284.2593u {vdd} 284.2643u 0 294.4444u 0 294.4494u {vdd} 295.3704u {vdd} 295.3754u 0 305.5556u 0 305.5606u {vdd} 306.4815u {vdd} 306.4865u 0 316.6667u 0 316.6717u {vdd} 317.5926u {vdd} 317.5976u 0 327.7778u 0 327.7828u {vdd} 328.7037u {vdd} 328.7087u 0 338.8889u 0 338.8939u {vdd} 339.8148u {vdd} 339.8198u 0 350.0000u 0 350.0050u {vdd} 350.9259u {vdd} 350.9309u 0 361.1111u 0 361.1161u {vdd} 362.0370u {vdd} 362.0420u 0 372.2222u 0 372.2272u {vdd} 373.1481u {vdd} 373.1531u 0 383.3333u 0 383.3383u {vdd} 384.2593u {vdd} 384.2643u 0 394.4444u 0 394.4494u {vdd} 395.3704u {vdd} 395.3754u 0 405.5555u 0 405.5605u {vdd} 406.4814u {vdd} 406.4864u 0 416.6666u 0 416.6716u {vdd} 417.5926u {vdd} 417.5976u 0 427.7777u 0 427.7827u {vdd} 428.7037u {vdd} 428.7087u 0 438.8888u 0 438.8938u {vdd} 439.8147u {vdd} 439.8197u 0 449.9999u 0 450.0049u {vdd} 450.9259u {vdd} 450.9309u 0 461.1110u 0 461.1160u {vdd} 462.0370u {vdd} 462.0420u 0)
-vplatevb platevb 0 pwl(0.0000u 0 0.0100u 0 0.0150u {vdd} 6.4815u {vdd} 6.4865u 0 33.7963u 0 33.8013u {vdd} 39.8148u {vdd} 39.8198u 0 67.1296u 0 67.1346u {vdd} 73.1481u {vdd} 73.1531u 0 100.4630u 0 100.4680u {vdd} 106.4815u {vdd} 106.4865u 0 133.7963u 0 133.8013u {vdd} 139.8148u {vdd} 139.8198u 0 167.1296u 0 167.1346u {vdd} 173.1481u {vdd} 173.1531u 0 200.4630u 0 200.4680u {vdd} 206.4815u {vdd} 206.4865u 0 233.7963u 0 233.8013u {vdd} 239.8148u {vdd} 239.8198u 0 267.1296u 0 267.1346u {vdd} 273.1481u {vdd} 273.1531u 0 300.4630u 0 300.4680u {vdd} 306.4815u {vdd} 306.4865u 0 333.7963u 0 333.8013u {vdd} 339.8148u {vdd} 339.8198u 0 367.1296u 0 367.1346u {vdd} 373.1481u {vdd} 373.1531u 0 400.4629u 0 400.4679u {vdd} 406.4814u {vdd} 406.4864u 0 433.7962u 0 433.8012u {vdd} 439.8147u {vdd} 439.8197u 0)
-vplateg plateg 0 pwl(0.0000u 0 6.9444u 0 6.9494u {vdd} 33.3333u {vdd} 33.3383u 0 40.2778u 0 40.2828u {vdd} 66.6667u {vdd} 66.6717u 0 73.6111u 0 73.6161u {vdd} 100.0000u {vdd} 100.0050u 0 106.9444u 0 106.9494u {vdd} 133.3333u {vdd} 133.3383u 0 140.2778u 0 140.2828u {vdd} 166.6667u {vdd} 166.6717u 0 173.6111u 0 173.6161u {vdd} 200.0000u {vdd} 200.0050u 0 206.9444u 0 206.9494u {vdd} 233.3333u {vdd} 233.3383u 0 240.2778u 0 240.2828u {vdd} 266.6667u {vdd} 266.6717u 0 273.6111u 0 273.6161u {vdd} 300.0000u {vdd} 300.0050u 0 306.9444u 0 306.9494u {vdd} 333.3333u {vdd} 333.3383u 0 340.2778u 0 340.2828u {vdd} 366.6667u {vdd} 366.6717u 0 373.6111u 0 373.6161u {vdd} 400.0000u {vdd} 400.0050u 0 400.0050u 0 406.9444u 0 406.9494u {vdd} 433.3333u {vdd} 433.3383u 0 433.3383u 0 440.2777u 0 440.2827u {vdd})
+* Both are written by tools/block_controls.py.
+.include "benches/controls/gain_overload.spice"
 
 * device under test, trim at mid-code
 xder vdd 0 in vm clamp conn merge yp yn derivative

@@ -9,12 +9,11 @@ vvb vbsrc 0 {vb}
 rvb vbsrc vb 1k
 vvm vmsrc 0 {vb/2}
 rvm vmsrc vm 1k
-ibias vdd ibias 0.5u
-cibias ibias 0 1p
-
-* C2V output at rest
-rc2v c2v in 1k
-vc2v c2v 0 {vb/2}
+* the stage's current from the channel's bias block, on its own branch of the supply
+.include "benches/bias_source.spice"
+vsenseb vdd vddb 0
+xsrc vddb vb ibsrc bias_source
+vib ibsrc ibias 0
 
 * trim pins, set per code below
 vt4 trim4 0 0
@@ -23,15 +22,8 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 
-* sequencer stand-ins, 5 ns edges
-vforce force 0 pwl(0 0 0.0100u 0 0.0150u {vdd} 33.3333u {vdd} 33.3383u 0)
-vaz az 0 pwl(0 0 0.0100u 0 0.0150u {vdd} 33.3333u {vdd} 33.3383u 0 33.7963u 0 33.8013u {vdd} 34.7223u {vdd} 34.7273u 0 67.1296u 0 67.1346u {vdd} 68.0556u {vdd} 68.0606u 0 100.4630u 0 100.4680u {vdd} 101.3889u {vdd} 101.3939u 0 133.7963u 0 133.8013u {vdd} 134.7223u {vdd} 134.7273u 0 167.1296u 0 167.1346u {vdd} 168.0556u {vdd} 168.0606u 0 200.4630u 0 200.4680u {vdd} 201.3889u {vdd} 201.3939u 0)
-vclamp clamp 0 pwl(0 0 0.0100u 0 0.0150u {vdd} 33.3333u {vdd} 33.3383u 0 34.2593u 0 34.2643u {vdd} 35.1852u {vdd} 35.1902u 0 67.5926u 0 67.5976u {vdd} 68.5185u {vdd} 68.5235u 0 100.9259u 0 100.9309u {vdd} 101.8519u {vdd} 101.8569u 0 134.2593u 0 134.2643u {vdd} 135.1852u {vdd} 135.1902u 0 167.5926u 0 167.5976u {vdd} 168.5185u {vdd} 168.5235u 0 200.9259u 0 200.9309u {vdd} 201.8519u {vdd} 201.8569u 0)
-vconn conn 0 pwl(0 0 0.0100u 0 0.0150u {vdd} 33.3333u {vdd} 33.3383u 0 34.7222u 0 34.7272u {vdd} 38.4259u {vdd} 38.4309u 0 68.0556u 0 68.0606u {vdd} 71.7593u {vdd} 71.7643u 0 101.3889u 0 101.3939u {vdd} 105.0926u {vdd} 105.0976u 0 134.7222u 0 134.7272u {vdd} 138.4259u {vdd} 138.4309u 0 168.0556u 0 168.0606u {vdd} 171.7593u {vdd} 171.7643u 0 201.3889u 0 201.3939u {vdd} 205.0926u {vdd} 205.0976u 0)
-vmerge merge 0 pwl(0 0 0.0100u 0 0.0150u {vdd} 34.2593u {vdd} 34.2643u 0 38.8889u 0 38.8939u {vdd} 67.5926u {vdd} 67.5976u 0 72.2223u 0 72.2273u {vdd} 100.9259u {vdd} 100.9309u 0 105.5556u 0 105.5606u {vdd} 134.2593u {vdd} 134.2643u 0 138.8889u 0 138.8939u {vdd} 167.5926u {vdd} 167.5976u 0 172.2223u 0 172.2273u {vdd} 200.9259u {vdd} 200.9309u 0 205.5556u 0 205.5606u {vdd})
-vref ref 0 pwl(0 0 38.8889u 0 38.8939u {vdd} 39.8148u {vdd} 39.8198u 0 50.0000u 0 50.0050u {vdd} 50.9259u {vdd} 50.9309u 0 61.1111u 0 61.1161u {vdd} 62.0370u {vdd} 62.0420u 0 72.2222u 0 72.2272u {vdd} 73.1481u {vdd} 73.1531u 0 83.3333u 0 83.3383u {vdd} 84.2593u {vdd} 84.2643u 0 94.4444u 0 94.4494u {vdd} 95.3704u {vdd} 95.3754u 0 105.5556u 0 105.5606u {vdd} 106.4815u {vdd} 106.4865u 0 116.6667u 0 116.6717u {vdd} 117.5926u {vdd} 117.5976u 0 127.7778u 0 127.7828u {vdd} 128.7037u {vdd} 128.7087u 0 138.8889u 0 138.8939u {vdd} 139.8148u {vdd} 139.8198u 0 150.0000u 0 150.0050u {vdd} 150.9259u {vdd} 150.9309u 0 161.1111u 0 161.1161u {vdd} 162.0370u {vdd} 162.0420u 0 172.2222u 0 172.2272u {vdd} 173.1481u {vdd} 173.1531u 0 183.3333u 0 183.3383u {vdd} 184.2593u {vdd} 184.2643u 0 194.4444u 0 194.4494u {vdd} 195.3704u {vdd} 195.3754u 0 205.5556u 0 205.5606u {vdd} 206.4815u {vdd} 206.4865u 0 216.6667u 0 216.6717u {vdd} 217.5926u {vdd} 217.5976u 0 227.7778u 0 227.7828u {vdd} 228.7037u {vdd} 228.7087u 0)
-vplatevb platevb 0 pwl(0 0 0.0100u 0 0.0150u {vdd} 39.8148u {vdd} 39.8198u 0 67.1296u 0 67.1346u {vdd} 73.1481u {vdd} 73.1531u 0 100.4630u 0 100.4680u {vdd} 106.4815u {vdd} 106.4865u 0 133.7963u 0 133.8013u {vdd} 139.8148u {vdd} 139.8198u 0 167.1296u 0 167.1346u {vdd} 173.1481u {vdd} 173.1531u 0 200.4630u 0 200.4680u {vdd} 206.4815u {vdd} 206.4865u 0)
-vplateg plateg 0 pwl(0 0 40.2778u 0 40.2828u {vdd} 66.6667u {vdd} 66.6717u 0 73.6111u 0 73.6161u {vdd} 100.0000u {vdd} 100.0050u 0 106.9444u 0 106.9494u {vdd} 133.3333u {vdd} 133.3383u 0 140.2778u 0 140.2828u {vdd} 166.6667u {vdd} 166.6717u 0 173.6111u 0 173.6161u {vdd} 200.0000u {vdd} 200.0050u 0 206.9444u 0 206.9494u {vdd} 233.3333u {vdd} 233.3383u 0)
+* C2V output at rest and sequencer stand-ins, written by tools/block_controls.py
+.include "benches/controls/trim.spice"
 
 * device under test
 xder vdd 0 in vm clamp conn merge yp yn derivative

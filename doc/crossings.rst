@@ -8,6 +8,20 @@ schematics with wire-load estimates, with ``--at`` for supply, temperature and V
 scratch configuration under build/ (not committed) that adds corners for the passive crossings,
 since a corner's resistor and capacitor models can't be changed with ``--at``.
 
+The gain-stage and channel runs of 2026-12-21 took all ten crossings as corners of one scratch
+configuration that includes signoff/woodamp.toml. Each is a process with supply, temperature,
+resistor and capacitor models and VB:
+
+- ss, 1.98 V, -40 C: ss, 1.98 V, -40 C, R and C high, VB 1.224 V
+- ff, 1.62 V, 85 C, VB 1.224 V: ff, R and C low
+- ss, 85 C: ss, 1.62 V, R and C high, VB 1.224 V
+- ff, -40 C: ff, 1.98 V, R and C low, VB 1.176 V
+- ss transistors, low R and C: ss, 1.62 V, -40 C, VB 1.224 V
+- ff transistors, high R and C: ff, 1.98 V, 85 C, VB 1.176 V
+- tt, 1.62 V, VB 1.176 V and tt, 1.98 V, VB 1.224 V: 27 C, typical R and C
+- ss_cold with VB 1.176 V and ff_hot with VB 1.224 V: the locked corners with VB at the other
+  extreme
+
 Bias block and C2V
 ------------------
 
@@ -112,14 +126,17 @@ Gain stage
 ----------
 
 gain_ac, kd_tran, trim and gain_overload were run at the same crossings on 2026-12-21 with the
-final stage (merged derivative memory, kd = 4, diode output limit). Every phase margin and every
-trim row held. Three rows were missed, all through the output limit's diodes, whose threshold
-falls with fast silicon and heat and rises with slow silicon and cold.
+final stage (merged derivative memory, kd = 4, diode output limit), the stage's current taken from
+the bias cell and the control sources written by tools/block_controls.py (signoff sim with a
+scratch configuration of the ten crossings, schematic). Every phase margin, every trim row and kd
+held. The overload common-mode row was missed at two crossings, through the output limit's diodes,
+whose threshold falls with fast silicon and heat and rises with slow silicon and cold.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
+     - stage current (uA)
      - gain_ac PM / CM PM (deg)
      - kd
      - trim up / down (mV)
@@ -127,91 +144,107 @@ falls with fast silicon and heat and rises with slow silicon and cold.
      - overload CM peak (mV)
      - recovery (mV)
    * - ss, 1.98 V, -40 C
-     - 84.1 / 77.2
+     - 0.383
+     - 85.0 / 78.1
      - 3.84
-     - 31.0 / 30.7
-     - 397
-     - 56.3 (missed)
-     - 0.94
+     - 31.2 / 30.6
+     - 390
+     - 48.5 (missed)
+     - -1.25
    * - ff, 1.62 V, 85 C, VB 1.224 V
-     - 87.9 / 81.5
-     - 3.51 (missed)
-     - 34.6 / 33.1
-     - 171
-     - 16.7
-     - -5.75 (missed)
+     - 0.665
+     - 87.8 / 81.1
+     - 3.601
+     - 35.4 / 33.9
+     - 180
+     - 16.1
+     - -4.61
    * - ss, 85 C
-     - 90.2 / 80.4
+     - 0.553
+     - 90.4 / 80.2
      - 3.71
-     - 28.9 / 26.0
-     - 252
-     - 9.9
-     - -0.46
+     - 28.8 / 26.0
+     - 255
+     - 11.1
+     - -0.26
    * - ff, -40 C
-     - 85.8 / 79.2
+     - 0.464
+     - 85.9 / 79.3
      - 4.25
-     - 45.2 / 42.4
-     - 312
-     - 24.8
-     - -2.18
+     - 45.0 / 42.7
+     - 311
+     - 24.5
+     - -0.61
    * - ss transistors, low R and C
-     - 88.0 / 78.1
-     - 4.13
+     - 0.508
+     - 88.1 / 78.0
+     - 4.14
      - 37.8 / 36.6
      - 355
-     - 20.0
-     - -0.01
+     - 20.3
+     - 0.38
    * - ff transistors, high R and C
+     - 0.502
      - 87.6 / 81.1
-     - 3.75
-     - 27.5 / 25.8
-     - 206
+     - 3.76
+     - 27.3 / 25.7
+     - 207
      - 18.0
-     - -1.02
+     - -0.38
    * - tt, 1.62 V, VB 1.176 V
-     - 87.5 / 80.3
+     - 0.506
+     - 87.6 / 80.3
      - 3.95
      - 35.2 / 32.6
-     - 263
-     - 10.6
-     - -0.56
+     - 264
+     - 11.4
+     - -0.32
    * - tt, 1.98 V, VB 1.224 V
-     - 86.2 / 79.8
+     - 0.531
+     - 86.3 / 79.7
      - 3.99
-     - 37.5 / 34.2
-     - 292
-     - 13.3
-     - -0.94
+     - 37.5 / 34.4
+     - 294
+     - 13.2
+     - -0.29
    * - ss_cold with VB 1.176 V
-     - 87.6 / 77.4
+     - 0.360
+     - 87.7 / 78.5
      - 3.79
      - 26.9 / 26.0
-     - 366
-     - 52.7 (missed)
-     - 0.56
+     - 357
+     - 40.9 (missed)
+     - -0.19
    * - ff_hot with VB 1.224 V
-     - 87.0 / 80.8
-     - 4.09
-     - 39.6 / 37.5
-     - 202
-     - 19.1
-     - -1.79
+     - 0.693
+     - 86.6 / 80.2
+     - 4.12
+     - 39.9 / 37.6
+     - 213
+     - 18.7
+     - -1.37
 
-At fast, 85 C and 1.62 V the diodes conduct in weak inversion at a 43 mV Vctrl, which the stage
-supplies through its small loop gain (Cf is about 17 fF), and kd falls by 14 %. Without the
-diodes kd was 4.07 there (scratch copy, signoff sim, schematic, 2026-12-21). At slow and cold the
-diodes clip only at 0.37 to 0.40 V, and with 1.98 V or VB 1.176 V the common mode then moves by
-53 to 56 mV. Longer diodes trade one for the other: W 10, L 2 gave kd 3.72 at the fast crossing
-and 68 mV at ss, 1.98 V, -40 C, and W 5, L 2 gave 3.79 and 75 mV. These misses are listed under
-gain_crossings in signoff/pending.
+At slow and cold the diodes clip only at about 0.36 to 0.39 V, and with 1.98 V or VB 1.176 V the
+common mode then moves by 41 to 48 mV. At fast, 85 C and 1.62 V the diodes conduct in weak
+inversion at a 43 mV Vctrl, which the stage supplies through its small loop gain (Cf is about
+17 fF), so kd falls to 3.601, at the edge of its row; without the diodes kd was 4.07 there
+(scratch copy, signoff sim, schematic, ideal current, 2026-12-21). Longer diodes trade one for the
+other: W 10, L 2 gave kd 3.72 at the fast crossing and 68 mV at ss, 1.98 V, -40 C, and W 5, L 2
+gave 3.79 and 75 mV (ideal current). The misses are listed under crossings in
+signoff/pending.
+
+An earlier pass at the same crossings fed the stage an ideal 0.5 uA. It gave kd 3.51 and recovery
+-5.75 mV at the fast 1.62 V crossing and common mode 56.3 and 52.7 mV at the two slow ones; the
+bias cell gives the stage 0.665 uA and 0.36 to 0.38 uA there.
 
 Channel
 -------
 
-The range and overload testbenches ran at the two crossings where the gain stage came out
-weakest, on 2026-12-21 with the final circuit and trapezoidal integration (the range testbench
-integrates with gear since, see doc/notes/channel-range-timestep.md). The other eight crossings were not run,
-because each of these testbenches takes 30 to 40 minutes on one thread.
+The range and overload testbenches ran at all ten crossings. The first two rows of the table come
+from 2026-12-21 with the final circuit and trapezoidal integration for both testbenches; the range
+testbench integrates with gear since (doc/notes/channel-range-timestep.md). The other eight rows
+were run later on 2026-12-21 on the same circuit, with the range testbench on gear (signoff sim
+with the scratch configuration of the crossings, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +264,52 @@ because each of these testbenches takes 30 to 40 minutes on one thread.
      - 1.21, 4.7
      - 17.8 and 6.27
      - 23.4 (missed), 52.8 (missed), 29.4
+   * - ss, 1.98 V, -40 C
+     - 9.10, 0.730
+     - 4.06, 46.4
+     - 18.39 and 12.50
+     - 9.55, 65.3 (missed), 29.2
+   * - ss, 85 C
+     - 7.27, 0.753
+     - 1.14, 4.1
+     - 17.23 and 3.47 (missed)
+     - 7.21, 10.0, 29.6
+   * - ff, -40 C
+     - 15.21, 0.679
+     - 1.43, 33.5
+     - 37.62 and 8.94
+     - 7.73, 57.2 (missed), 29.3
+   * - ss transistors, low R and C
+     - 15.46, 0.677
+     - 1.26, 21.5
+     - 57.57 and 11.80
+     - 7.43, 60.8 (missed), 29.2
+   * - ff transistors, high R and C
+     - 5.85, 0.776
+     - 1.44, 47.1
+     - 7.53 and 2.60 (missed)
+     - 6.75, 47.1, 29.8
+   * - tt, 1.62 V, VB 1.176 V
+     - 9.60, 0.723
+     - 1.12, 8.7
+     - 25.67 and 4.15 (missed)
+     - 6.32, 20.1, 29.6
+   * - tt, 1.98 V, VB 1.224 V
+     - 12.10, 0.701
+     - 1.31, 9.8
+     - 34.17 and 6.67
+     - 7.02, 10.4, 29.4
+   * - ff_hot with VB 1.224 V
+     - 11.47, 0.704
+     - 1.61, 44.7
+     - 22.42 and 3.06 (missed)
+     - 8.07, 86.9 (missed), 29.7
 
-At the fast crossing the diodes clip Vctrl at about 0.17 V, so the shock on z is damped by a
-clipped force and the held common mode moves. At the slow crossing with VB low the y axis was
-pushed to 23.4 nm during the overload, against 13 nm for its own 1 g envelope.
+The range testbench met every row at the eight later crossings (worst shrink 5.85 and 0.776 a ring
+cycle with fast transistors and high R and C, common mode 47.1 mV there). The overload testbench
+splits along the output limit's level. Where the diodes clip low (hot or fast silicon, or low
+supply) the shock on z is damped by a clipped force and z's shrink falls to 2.60 to 4.15 in
+80 periods; where they clip high (cold silicon) the held common mode moves by 57 to 65 mV, and at
+ff_hot with VB 1.224 V both happen. The mass never passed 29.9 % of the gap and y stayed within
+9.6 nm at these eight crossings. A limit set by a reference rather than a threshold is the open
+step (signoff/pending, crossings).

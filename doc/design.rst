@@ -188,10 +188,10 @@ trim4 to trim0 is a 5-bit offset code for each axis, with trim4 as the sign. A s
 gate-overlap charge of a small device onto a summing node at autozero release, onto one node for
 the magnitude bits and onto the other for a clear sign bit. Each gate charges from VB during
 autozero, so no trim device conducts while the offset is stored, and the charge moves only when
-the gate falls after autozero. Code 00000 raises Vctrl and 11111 lowers it. One LSB is 1.2 to
-2.2 mV of Vctrl and the range 23 to 35 mV each way over the corners (trim, signoff sim, schematic,
-2026-12-21). The channel ties the code to
-10000, where nothing large moves.
+the gate falls after autozero. Code 00000 raises Vctrl and 11111 lowers it. One LSB is 1.3 to
+2.5 mV of Vctrl and the range 26 to 39 mV each way over the corners (trim, signoff sim, schematic,
+stage current from the bias cell, 2026-12-21). The channel ties the code to 10000, where nothing
+large moves.
 
 Testbenches
 -----------
@@ -234,3 +234,10 @@ over the held phases and the change at the period in which z's plates joined. It
 four mismatch samples at tt. ngspice prints "XSPICE time is behind vtime" some ten times a period where it rejects
 a time step after the sequencer has moved on. The control edges were measured in a channel run and
 land within 1 ns of their ticks.
+
+The gain-stage testbenches (gain_ac, kd_tran, trim and gain_overload) run one axis's derivative
+and gain stage alone. kd_tran, trim and gain_overload drive them with PWL stand-ins for the
+sequencer and the C2V output, which tools/block_controls.py writes into benches/controls/ from one
+axis's tick table; the build writes them again and the sign-off compares the two. All four take
+the stage's current from the bias cell (benches/bias_source.spice), so the stage runs on 0.36 uA
+at ss_cold and 0.69 uA at ff_hot as in the channel.

@@ -119,8 +119,11 @@ the switch charge and the leakage of the floating node sound, and raised rows 25
        constant targets at ss_cold.
      - major
      - Every block testbench takes its current from the bias cell. The C2V's input pair was
-       widened and its Miller capacitor cut.
-     - ``c2v_ac`` prints gm1, GBW, the read time constant and both margins.
+       widened and its Miller capacitor cut. The gain-stage testbenches were moved last
+       (note "Gain-stage testbenches on an ideal current").
+     - ``c2v_ac`` prints gm1, GBW, the read time constant and both margins; ``gain_ac`` and
+       ``kd_tran`` print the stage's bias current, and kd, the margins, the trim range and the
+       overload rows are judged on it at every corner.
    * - 12
      - c2v_settle read the signal one tick after the derivative's hold opens, against a later
        point of the same run that drifts at ff_hot.

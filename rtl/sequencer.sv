@@ -7,12 +7,14 @@
 // Vctrl comes from settled samples.
 
 module sequencer #(
-    parameter int HOLD_PERIODS = 4
+    parameter int HOLD_PERIODS = 4,
+    // eight lines for each of three axes, four shared ones and a merge line an axis
+    localparam int CTL_BITS = 31
 ) (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        pd,
-    output logic [30:0] ctl
+    input  logic                clk,
+    input  logic                rst_n,
+    input  logic                pd,
+    output logic [CTL_BITS-1:0] ctl
 );
 
     // per-axis switches at bits 8a to 8a+7, shared ones above
@@ -21,6 +23,9 @@ module sequencer #(
     localparam int REF = 24, FORCE = 25, GND1 = 26, C2V_RST = 27;
     // derivative memory joined to the gain-stage input, one bit an axis
     localparam int MERGE = 28;
+    if (MERGE + 3 != CTL_BITS) begin : g_ctl_bits_check
+        $error("CTL_BITS does not match the bit map");
+    end
     // the hold-off count stops once z has its gain stage
     localparam int HELD_LAST = HOLD_PERIODS + 3;
     localparam int HELD_BITS = $clog2(HELD_LAST + 1);
@@ -30,7 +35,7 @@ module sequencer #(
     logic [3:0]  tick, tick_next;
     logic [2:0]  phase, phase_next;
     logic [HELD_BITS-1:0] held, held_next;
-    logic [30:0] ctl_next;
+    logic [CTL_BITS-1:0] ctl_next;
 
     // power-down synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -125,8 +130,8 @@ module sequencer #(
     end
 
     // reset state, as at power-down: plates on vss, every stage forced, C2V in reset
-    function automatic logic [30:0] reset_pattern();
-        logic [30:0] pattern = '0;
+    function automatic logic [CTL_BITS-1:0] reset_pattern();
+        logic [CTL_BITS-1:0] pattern = '0;
         for (int a = 0; a < 3; a++) begin
             pattern[AXIS_BITS * a + GND2] = 1'b1;
             pattern[AXIS_BITS * a + AZ] = 1'b1;
@@ -141,7 +146,7 @@ module sequencer #(
     endfunction
 
     // A constant, since an always_comb block with no inputs never runs in some simulators.
-    localparam logic [30:0] CTL_RESET = reset_pattern();
+    localparam logic [CTL_BITS-1:0] CTL_RESET = reset_pattern();
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -172,13 +172,22 @@ the first hour; a 100-period channel run takes about 38 minutes on one thread of
 Other targets: `make corners` runs the channel at tt, ss_cold and ff_hot, `make mc SEED=7` at tt with
 four mismatch samples, and `make wake` from power-down release at ss_cold. `make mc` holds every sample
 to the channel's shrink and supply limits through the sweep's own rows (benches/mc.toml), prints each
-sample's figures and fails when a sample misses. On 2026-12-21, at commit 07b3276, `make wake` ran to its
-end (first Vctrl 2.24, 2.53 and 2.39 mV for x, y and z at ss_cold), and the set-up command with `make typ`
-ran to its end in a fresh clone (ring_shrink 84.8, exit 0). `make mc SEED=7` and `make corners`
-were started beside the sign-off run of that commit and stopped after 55 minutes, before their channel
-runs ended, so that the sign-off run could finish in the time left. No mismatch result of the channel
-is recorded yet, and a 100-period channel run takes about 38 minutes on one thread of the present
-machine (doc/notes/channel-run-time.md).
+sample's figures and fails when a sample misses.
+
+On 2026-12-21 each of these ran to its end on the circuit of the last commit (the channel deck that
+the driver writes was compared as text with that of commit 2af4ecd and is the same):
+
+| Target | Result |
+|---|---|
+| `make corners` | ring_shrink 84.8 (tt), 43.3 (ss_cold), 82.8 (ff_hot); 0.714, 0.750 and 0.697 a ring cycle; supply 26.2, 20.6 and 31.5 uA |
+| `make mc SEED=7` | four samples at tt: ring_shrink 71.2, 24.9, 320 and 79.6, 0.696 to 0.720 a ring cycle, supply 24.5 to 29.0 uA; both sweep rows met, exit 0 |
+| `make wake` | first Vctrl 2.24, 2.53 and 2.39 mV for x, y and z at ss_cold |
+| `make typ` | ring_shrink 84.8 at tt, 0.714 a ring cycle, supply 26.2 uA, build/channel_typ.png written; run in the working checkout, not a fresh clone |
+
+In sample 70002 the ring decays as fast as in the others (0.704 a cycle) but stops at a floor of
+0.57 nm, against 0.17 nm without mismatch, so its shrink is the lowest. A 100-period channel run takes
+about 38 minutes on one thread of the present machine (doc/notes/channel-run-time.md); make corners
+and make mc ran side by side, with block testbenches beside them, in 41 minutes.
 
 ## Layout of the repository
 
@@ -186,8 +195,8 @@ machine (doc/notes/channel-run-time.md).
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level woodamp.spice |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | testbenches: plain ngspice decks, the channel driver, the transducer model, the co-simulation wrapper and the mismatch sweep's configuration |
+| benches/ | testbenches: plain ngspice decks, the channel driver, the transducer model, the co-simulation wrapper, the mismatch sweep's configuration, the bias block as the gain-stage testbenches' current source, and under controls/ those testbenches' sequencer stand-ins (generated) |
 | woodamp/ | measurement code (waveforms, ringing envelope, settling) |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | tests/ | tests of the measurement code and the transducer, with their cases, and the planted faults |
-| tools/ | plots and the README results table |
+| tools/ | plots, the README results table, and the generator of benches/controls/ |

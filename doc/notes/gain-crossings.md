@@ -11,3 +11,10 @@ A regular replica against a 4 um hvt sense held the limit between 0.21 and 0.30 
 These crossings were run with the output limit and kd = 8. After the change to kd = 4 without the
 limit, only the trim testbench was rerun, at ss -40 C 1.98 V and at ff -40 C, where the code is
 now monotonic with 19 and 26 mV of range (signoff sim --at, schematic, 2026-12-21).
+
+With the final stage (kd = 4, merged memory, diode output limit) and the stage's current taken
+from the bias cell, the four testbenches were run again at all ten crossings (signoff sim,
+schematic, 2026-12-21; table in doc/crossings.rst). kd lies between 3.601 (ff, 1.62 V, 85 C) and
+4.25 (ff, -40 C), the trim covers 25.7 mV or more each way, and the margins are 85 deg and 78 deg
+at the least. The overload common mode is still missed at ss, -40 C with 1.98 V (48.5 mV) and with
+VB 1.176 V (40.9 mV), where the diodes clip only at about 0.36 to 0.39 V.
