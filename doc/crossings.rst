@@ -240,11 +240,13 @@ bias cell gives the stage 0.665 uA and 0.36 to 0.38 uA there.
 Channel
 -------
 
-The range and overload testbenches ran at all ten crossings. The first two rows of the table come
-from 2026-12-21 with the final circuit and trapezoidal integration for both testbenches; the range
-testbench integrates with gear since (doc/notes/channel-range-timestep.md). The other eight rows
-were run later on 2026-12-21 on the same circuit, with the range testbench on gear (signoff sim
-with the scratch configuration of the crossings, schematic).
+The range and overload testbenches ran at all ten crossings on 2026-12-21 with the final circuit
+(signoff sim, schematic). The overload testbench integrates with the trapezoidal rule and the range
+testbench with gear (doc/notes/channel-range-timestep.md). The first two crossings were run first
+with the trapezoidal rule for both; their range runs were repeated with gear. At ss_cold with VB
+1.176 V that run stopped on "timestep too small" at 2.08 ms, so its range figures are those of the
+trapezoidal run; at ff, 1.62 V, 85 C the gear run gave the figures below (the trapezoidal one gave
+7.43, 0.752, 1.72 nm and 74.0 mV).
 
 .. list-table::
    :header-rows: 1
@@ -255,12 +257,12 @@ with the scratch configuration of the crossings, schematic).
      - overload: x and z shrink
      - overload: y (nm), CM (mV), gap (%)
    * - ff, 1.62 V, 85 C, VB 1.224 V
-     - 7.43, 0.752
-     - 1.72, 74.0 (missed)
+     - 7.62, 0.749
+     - 1.64, 74.7 (missed)
      - 7.69 and 2.48 (missed)
      - 7.97, 79.7 (missed), 29.9
    * - ss_cold with VB 1.176 V
-     - 7.34, 0.754
+     - 7.34, 0.754 (trapezoidal; the gear run stopped)
      - 1.21, 4.7
      - 17.8 and 6.27
      - 23.4 (missed), 52.8 (missed), 29.4
@@ -310,6 +312,8 @@ cycle with fast transistors and high R and C, common mode 47.1 mV there). The ov
 splits along the output limit's level. Where the diodes clip low (hot or fast silicon, or low
 supply) the shock on z is damped by a clipped force and z's shrink falls to 2.60 to 4.15 in
 80 periods; where they clip high (cold silicon) the held common mode moves by 57 to 65 mV, and at
-ff_hot with VB 1.224 V both happen. The mass never passed 29.9 % of the gap and y stayed within
+ff_hot with VB 1.224 V both happen. The common-mode moves are not all on the clipped axis: at
+ff_hot with VB 1.224 V and at ff, -40 C several axes move together at the end of z's reset phase
+(doc/notes/gain-limit-level.md). The mass never passed 29.9 % of the gap and y stayed within
 9.6 nm at these eight crossings. A limit set by a reference rather than a threshold is the open
 step (signoff/pending, crossings).

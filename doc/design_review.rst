@@ -269,3 +269,19 @@ the switch charge and the leakage of the floating node sound, and raised rows 25
      - Found at ss_cold (the hold 6.7 mV short of the sample node at R.t11 for S = +0.5 V). samp
        and merge are lvt nfets.
      - ``gain_overload`` recovery_mv at every corner.
+   * - 33
+     - The held common mode of the other axes moves by 50 mV or more after a nearly full-range
+       read under overload (found in the overload runs at ff_hot and at the corner crossings).
+     - major
+     - Open. The C2V's reset pulls the mass toward its output at D.t0, every plate on a gain
+       stage carries the kick, and the CMFB refresh on the same ticks stores it
+       (doc/notes/gain-limit-level.md). A later refresh or a bounded C2V output is next, after a
+       fresh review of the changed plan.
+     - ``overload`` cm_error_mv at every corner; a scratch run at ff_hot that saves the mass.
+   * - 34
+     - The output limit's level follows the diodes' threshold (0.17 to 0.39 V over the
+       crossings), so z's shrink after the shock is missed where it is low and the gain stage's
+       overload common mode where it is high.
+     - major
+     - Open. A level set by a reference near 0.3 V is next, after a fresh review.
+     - ``overload`` and ``gain_overload`` at the ten crossings (doc/crossings.rst).

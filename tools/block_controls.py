@@ -4,15 +4,18 @@ kd_tran, trim and gain_overload drive the derivative and gain stage of one axis 
 sources in place of the sequencer. Each testbench includes benches/controls/NAME.spice, which
 this script writes: python3 tools/block_controls.py OUTDIR writes all three into OUTDIR.
 
-The testbench's period starts at tick 0 of the axis's reset phase R (ticks 0 to 11), and its
-damping window D follows (ticks 12 to 71), as in the channel's sequencer (rtl/sequencer.sv).
-Period 0 is the forced state after power-up. From period 1 on, each period has:
+The testbench's period starts at tick 0 of the axis's read phase R (ticks 0 to 11). D is the
+phase after it (ticks 12 to 23), in which the C2V resets and the plates return to the stage at
+D.t3; the other axes' reads and resets fill ticks 24 to 71. The windows below are those of
+rtl/sequencer.sv for the axis read in phase 0. Period 0 is the forced state after power-up. From
+period 1 on, each period has:
   az     R.t1 to R.t3     the gain stage's autozero
   clamp  R.t2 to R.t4     the derivative's input clamp
   conn   R.t3 to R.t11    the derivative samples S onto its hold
   merge  off from R.t2 to D.t0, else on: the memory joined to the stage's input capacitor
-  ref    ticks 0 to 2 of every odd phase: the common-mode reference refresh
-  plates on VB from R.t1 to D.t2, on the stage's outputs from D.t3 to the period's end
+  ref    ticks 0 to 2 of every odd phase: the CMFB refresh at the start of each reset phase
+  plates on VB from R.t1 to D.t2 (a stand-in for the read excitation), on the stage's outputs
+         from D.t3 to the period's end
 The C2V output stand-in carries S from R.t5 to D.t0, where the derivative samples it.
 """
 import sys

@@ -14,3 +14,9 @@ channel runs, which did not show the failure, keep the trapezoidal rule.
 In the clean-clone sign-off run at 07b3276 one of the 40 offset seeds (sample 39) stopped the same
 way 10 ns into its run, at the lvt merge switch of z's derivative. The offset deck integrates with
 gear as well since.
+
+At the crossing ss_cold with VB 1.176 V the range testbench on gear stopped the same way at
+2.08 ms, with "cause unrecorded" (signoff sim, schematic, 2026-12-21, a run outside CI); the
+trapezoidal rule had run there to its end. Neither integration method runs the range testbench at
+every point of the specification's ranges, so the failure is open: the next step is to find the
+node that stops the step (ngspice gives none here), as the lvt merge switch was for the offset deck.
