@@ -13,7 +13,7 @@ period 1 on, each period has:
   clamp  R.t2 to R.t4     the derivative's input clamp
   conn   R.t3 to R.t11    the derivative samples S onto its hold
   merge  off from R.t2 to D.t0, else on: the memory joined to the stage's input capacitor
-  ref    ticks 0 to 2 of every odd phase: the CMFB refresh at the start of each reset phase
+  ref    ticks 3 to 8 of every odd phase: the CMFB refresh once the mass has settled
   plates on VB from R.t1 to D.t2 (a stand-in for the read excitation), on the stage's outputs
          from D.t3 to the period's end
 The C2V output stand-in carries S from R.t5 to D.t0, where the derivative samples it.
@@ -31,7 +31,7 @@ AZ = (1, 3)
 CLAMP = (2, 4)
 CONN = (3, 11)
 MERGE_OFF = (2, 12)
-REF = [(12, 14), (36, 38), (60, 62)]
+REF = [(15, 20), (39, 44), (63, 68)]
 PLATE_VB = (1, 14)
 PLATE_G = (15, 72)
 S_WINDOW = (5, 12)
