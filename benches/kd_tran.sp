@@ -7,12 +7,15 @@ vsupx vsupx 0 pwl(0 0 1u {vdd})
 rsupx vsupx vddx 10
 vvb vbsrc 0 {vb}
 rvb vbsrc vb 1k
-vvm vmsrc 0 {vb/2}
-rvm vmsrc vm 1k
-* the stage's current from the channel's bias block, on its own branch of the supply
+* VB decoupling of the top level
+xcvb vb 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* wire load estimate
+cw_vb vb 0 80f
+
+* the stage's current and vm from the channel's bias block, on its own branch of the supply
 .include "benches/bias_source.spice"
 vsenseb vdd vddb 0
-xsrc vddb vb ibsrc bias_source
+xsrc vddb vb ibsrc vm bias_vm_source
 vib ibsrc ibias 0
 
 * C2V output stand-in (S from R.t5 of periods 4 to 6) and sequencer stand-ins,
@@ -23,13 +26,19 @@ vib ibsrc ibias 0
 xder vdd 0 in vm clamp conn merge yp yn derivative
 xgain vdd 0 ibias yp yn vb az ref force outp outn vdd 0 0 0 0 gain_stage
 
-* plates, back on VB until D.t2 and on the outputs from D.t3
-xgp outp plate1 plateg vddx 0 tgate wn=1 wp=2
-xgn outn plate2 plateg vddx 0 tgate wn=1 wp=2
-xvp plate1 vb platevb vddx 0 tgate wn=1 wp=2
-xvn plate2 vb platevb vddx 0 tgate wn=1 wp=2
-cplate1 plate1 0 0.8p
-cplate2 plate2 0 0.8p
+* excitation with the transducer's plates at rest on a mass node
+xexc vddx 0 vb vm outp outn g m vb1 vb2 gnd1 gnd2 plate1 plate2 excitation
+cplate1 plate1 mass 0.495p
+cplate2 plate2 mass 0.495p
+* wire load estimate
+cw_plate1 plate1 0 40f
+* wire load estimate
+cw_plate2 plate2 0 40f
+* pad and bond capacitance on the mass
+cpad mass 0 2p
+* The C2V's reset switch joins its output stand-in to the mass. Outside rst the mass floats,
+* where the channel's C2V holds it at virtual ground.
+xreset in mass rst vddx 0 tgate wn=2 wp=4
 
 .save v(outp) v(outn) v(yp) v(yn) v(in) v(vb) i(vsup) i(vsenseb) i(vib)
 .control

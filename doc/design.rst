@@ -231,13 +231,34 @@ end, and the largest displacement as a share of the 1.7 um gap. The hold testben
 at rest and prints every axis's S and held Vctrl for the ten periods after all plates have their
 gain stages (periods 8 to 17), with the largest change from one period to the next, the drift
 over the held phases and the change at the period in which z's plates joined. Its rows run on
-four mismatch samples at tt. ngspice prints "XSPICE time is behind vtime" some ten times a period where it rejects
+four mismatch samples at tt, and the drift runs once more at ff_hot without mismatch, where
+leakage off the held nodes is largest. ngspice prints "XSPICE time is behind vtime" some ten times a period where it rejects
 a time step after the sequencer has moved on. The control edges were measured in a channel run and
 land within 1 ns of their ticks.
 
 The gain-stage testbenches (gain_ac, kd_tran, trim and gain_overload) run one axis's derivative
-and gain stage alone. kd_tran, trim and gain_overload drive them with PWL stand-ins for the
-sequencer and the C2V output, which tools/block_controls.py writes into benches/controls/ from one
-axis's tick table; the build writes them again and the sign-off compares the two. All four take
-the stage's current from the bias cell (benches/bias_source.spice), so the stage runs on 0.36 uA
-at ss_cold and 0.69 uA at ff_hot as in the channel.
+and gain stage alone. All four take the stage's current from the bias cell
+(benches/bias_source.spice), so the stage runs on 0.36 uA at ss_cold and 0.69 uA at ff_hot as in
+the channel. kd_tran, trim and gain_overload also take vm from the bias cell's own Vm buffer, with
+the other two axes' share of its load, and drive the plates through the axis's own excitation
+block. Its plates are two 0.495 pF capacitors to a mass node that carries the 2 pF of pad and bond
+capacitance, and the top level's 20 pF holds VB. The sequencer and the C2V output are PWL
+stand-ins, which tools/block_controls.py writes into benches/controls/ tick by tick from the logic
+of rtl/sequencer.sv for the axis read in phase 0. The build writes them again and the sign-off
+compares the two. Note that the sequencer closes merge at D.t1, one tick later than the table
+above gives, and the stand-ins follow the sequencer. The C2V stand-in is a source through 1 kOhm
+that carries S from R.t5 to D.t0, and rst joins it to the mass through a copy of the C2V's reset
+switch. Outside rst the mass floats, where the channel's C2V holds it at virtual ground, and
+the kick that the C2V's reset gives the mass after a read of nearly full range is left out.
+
+gain_overload steps S by up to 1 V (+0.5, -0.5, +0.5 and -0.5 V in periods 4 to 7) and reads the
+outputs during the other axes' reads. Its recovery_mv judges the memory that the overdrive leaves
+for period 8, the first period after S has returned to rest. The merged memory (the derivative's
+output pair at R.t2, where the autozero holds the summing node) is compared with the memory of a
+second run of the same deck in which az stays closed from R.t1 of period 4 to R.t3 of period 8.
+With the summing node held, the same capacitors form the linear recursion
+m[n] = b S[n] + (1 - b) m[n-1]. The difference is what the overdrive did to the memory, either
+charge that the merged node gained or lost while the stage was clipped or a shift of the sample
+on the hold (printed as sample_shift_mv). It is turned into Vctrl with the memory gain
+from the 15 mV step of period 13. The expected value does not depend on b, so the figure is
+well conditioned, and the reference run also prints the carry 1 - b.

@@ -1,22 +1,16 @@
 """Writes the sequencer stand-ins of the gain-stage testbenches from one axis's tick table.
 
-kd_tran, trim and gain_overload drive the derivative and gain stage of one axis with PWL
-sources in place of the sequencer. Each testbench includes benches/controls/NAME.spice, which
-this script writes: python3 tools/block_controls.py OUTDIR writes all three into OUTDIR.
+kd_tran, trim and gain_overload drive the derivative, gain stage and excitation of one axis with
+PWL sources in place of the sequencer and the C2V. Each testbench includes
+benches/controls/NAME.spice, which this script writes: python3 tools/block_controls.py OUTDIR
+writes all three into OUTDIR.
 
-The testbench's period starts at tick 0 of the axis's read phase R (ticks 0 to 11). D is the
-phase after it (ticks 12 to 23), in which the C2V resets and the plates return to the stage at
-D.t3; the other axes' reads and resets fill ticks 24 to 71. The windows below are those of
-rtl/sequencer.sv for the axis read in phase 0. Period 0 is the forced state after power-up. From
-period 1 on, each period has:
-  az     R.t1 to R.t3     the gain stage's autozero
-  clamp  R.t2 to R.t4     the derivative's input clamp
-  conn   R.t3 to R.t11    the derivative samples S onto its hold
-  merge  off from R.t2 to D.t0, else on: the memory joined to the stage's input capacitor
-  ref    ticks 3 to 8 of every odd phase: the CMFB refresh once the mass has settled
-  plates on VB from R.t1 to D.t2 (a stand-in for the read excitation), on the stage's outputs
-         from D.t3 to the period's end
-The C2V output stand-in carries S from R.t5 to D.t0, where the derivative samples it.
+The lines follow rtl/sequencer.sv tick by tick for the axis read in phase 0, so the testbench's
+period starts at tick 0 of that axis's read R, and D is the reset phase after it. Period 0 is the
+forced state after release. The plates stay on VB up to D.t3 of the first period named in BENCHES,
+which shortens the sequencer's hold-off of four periods. The C2V output stand-in carries S from
+R.t5 to D.t0, where the derivative samples it, and rst is the C2V's reset, which joins that output
+to the mass node.
 """
 import sys
 from pathlib import Path
@@ -25,16 +19,10 @@ TICK = 1 / 2.16e6              # s, one cycle of the 2.16 MHz clock
 PERIOD = 72                    # ticks, six phases of twelve
 EDGE = 5e-9                    # s, every stand-in's rise and fall
 FORCED_START = 10e-9           # s, the forced state's lines rise at 10 ns
-
-# (start, stop) in ticks of each period from period 1 on
-AZ = (1, 3)
-CLAMP = (2, 4)
-CONN = (3, 11)
-MERGE_OFF = (2, 12)
-REF = [(15, 20), (39, 44), (63, 68)]
-PLATE_VB = (1, 14)
-PLATE_G = (15, 72)
 S_WINDOW = (5, 12)
+HIGH = "{vdd}"
+
+LINES = ["force", "az", "clamp", "conn", "merge", "ref", "rst", "g", "m", "vb1", "vb2", "gnd1", "gnd2"]
 
 
 def at(tick):
@@ -53,38 +41,74 @@ def pwl(name, node, points, per_line=4):
     return "\n".join(lines) + ")"
 
 
-def pulses(intervals, high="{vdd}", low="0"):
-    """Points of a line that is high over each (start, stop) in seconds, with EDGE rises and falls."""
-    points = [(0, low)]
-    for start, stop in intervals:
-        points += [(start, low), (start + EDGE, high), (stop, high), (stop + EDGE, low)]
-    return points
+def closed(period, tick, plates_from):
+    """The lines that are high in one tick, as rtl/sequencer.sv sets them for axis 0."""
+    phase, step = divmod(tick, 12)
+    read, after = phase == 0, phase == 1
+    if period == 0:
+        high = {"force", "az", "clamp", "conn", "merge", "rst"}
+        if tick >= 2:
+            high |= {"vb1", "vb2"}
+        return high
+
+    high = set()
+    held_off = period < plates_from or (period == plates_from and (read or (after and step < 3)))
+    if not (read or (after and step < 3)):
+        high |= {"vb1", "vb2"} if held_off else {"g"}
+
+    # read excitation
+    if read and 1 <= step < 3:
+        high.add("m")
+    if read and step >= 5:
+        high |= {"vb1", "gnd2"}
+    if after and step < 2:
+        high.add("vb1")
+    if after and step == 1:
+        high.add("vb2")
+
+    # derivative and gain stage
+    if read and 1 <= step < 3:
+        high.add("az")
+    if not ((read and step >= 2) or (after and step == 0)):
+        high.add("merge")
+    if read and 2 <= step < 4:
+        high.add("clamp")
+    if read and 3 <= step < 11:
+        high.add("conn")
+
+    # shared lines
+    if phase % 2 and 3 <= step < 8:
+        high.add("ref")
+    if phase % 2 or step < 2:
+        high.add("rst")
+    return high
 
 
-def windows(window, periods, first=1):
-    return [(at(PERIOD * p + window[0]), at(PERIOD * p + window[1])) for p in range(first, periods)]
+def controls(periods, plates_from, az_held=None):
+    """The stand-in lines over PERIODS periods.
 
+    AZ_HELD is a (first, last) tick span over which az stays at {vdd*azhold} between its
+    pulses, so that a second run with azhold = 1 forms the memory with the summing node held.
+    """
+    levels = {line: [] for line in LINES}
+    for tick in range(periods * PERIOD):
+        high = closed(*divmod(tick, PERIOD), plates_from)
+        for line in LINES:
+            low = "0"
+            if line == "az" and az_held and az_held[0] <= tick < az_held[1]:
+                low = "{vdd*azhold}"
+            levels[line].append(HIGH if line in high else low)
 
-def controls(periods, plates_from):
-    """The stand-in lines over PERIODS periods; the plates take the stage's outputs from period PLATES_FROM."""
-    forced = (FORCED_START, at(PERIOD))
-    merge_on = [(FORCED_START, at(PERIOD + MERGE_OFF[0]))]
-    merge_on += [(at(PERIOD * p + MERGE_OFF[1]), at(PERIOD * (p + 1) + MERGE_OFF[0])) for p in range(1, periods - 1)]
-    merge_on_last = at(PERIOD * (periods - 1) + MERGE_OFF[1])
-    merge = pulses(merge_on) + [(merge_on_last, "0"), (merge_on_last + EDGE, "{vdd}")]
-    ref = [w for window in REF for w in windows(window, periods)]
-    plate_vb = [(FORCED_START, at(PERIOD * plates_from + PLATE_VB[1]))] + windows(PLATE_VB, periods, plates_from + 1)
-    return [
-        pwl("vforce", "force", pulses([forced])),
-        pwl("vaz", "az", pulses([forced] + windows(AZ, periods))),
-        pwl("vclamp", "clamp", pulses([forced] + windows(CLAMP, periods))),
-        pwl("vconn", "conn", pulses([forced] + windows(CONN, periods))),
-        pwl("vmerge", "merge", merge),
-        pwl("vref", "ref", pulses(sorted(ref))),
-        pwl("vplatevb", "platevb", pulses(plate_vb)),
-        # the plates stay on the stage's outputs at the end of the run
-        pwl("vplateg", "plateg", pulses(windows(PLATE_G, periods, plates_from))[:-2]),
-    ]
+    sources = []
+    for line in LINES:
+        points, level = [(0, "0")], "0"
+        for tick, new in enumerate(levels[line]):
+            if new != level:
+                start = FORCED_START if tick == 0 else at(tick)
+                points += [(start, level), (start + EDGE, new)]
+                level = new
+        sources.append(pwl(f"v{line}", line, points) if len(points) > 1 else f"v{line} {line} 0 0")
+    return sources
 
 
 def c2v_source(levels):
@@ -98,18 +122,20 @@ def c2v_source(levels):
     return pwl("vc2v", "c2v", points)
 
 
-# testbench: (periods, first period with the plates on the stage, S by period or None for a constant rest level)
+# testbench: (periods, first period with the plates on the stage, S by period or None for a
+# constant rest level, tick span of the held autozero or None)
 BENCHES = {
     # a read step of -1 g twice, then +0.46 g
-    "kd_tran": (7, 1, {4: -0.0108, 5: -0.0108, 6: 0.0050}),
-    "trim": (7, 1, None),
-    # full-swing S of both signs, rest, then 15 mV for kd after the overdrive
-    "gain_overload": (14, 0, {4: 0.5, 5: -0.5, 6: 0.5, 7: -0.5, 13: 0.015}),
+    "kd_tran": (7, 1, {4: -0.0108, 5: -0.0108, 6: 0.0050}, None),
+    "trim": (7, 1, None, None),
+    # full-swing S of both signs, rest, then 15 mV for kd after the overdrive; the reference run
+    # holds az from R.t1 of period 4 to R.t3 of period 8
+    "gain_overload": (14, 1, {4: 0.5, 5: -0.5, 6: 0.5, 7: -0.5, 13: 0.015}, (4 * PERIOD + 1, 8 * PERIOD + 3)),
 }
 
 
 def text(bench):
-    periods, plates_from, levels = BENCHES[bench]
+    periods, plates_from, levels, az_held = BENCHES[bench]
     head = [
         f"* Sequencer and C2V stand-ins of {bench}, {periods} periods of the tick table, 5 ns edges.",
         "* Generated by tools/block_controls.py; do not edit, run the script.",
@@ -118,7 +144,7 @@ def text(bench):
         c2v_source(levels) if levels else "vc2v c2v 0 {vb/2}",
         "",
     ]
-    return "\n".join(head + controls(periods, plates_from)) + "\n"
+    return "\n".join(head + controls(periods, plates_from, az_held)) + "\n"
 
 
 def main():

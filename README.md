@@ -197,7 +197,7 @@ and make mc ran side by side, with block testbenches beside them, in 41 minutes.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level woodamp.spice |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | testbenches: plain ngspice decks, the channel driver, the transducer model, the co-simulation wrapper, the mismatch sweep's configuration, the bias block as the gain-stage testbenches' current source, and under controls/ those testbenches' sequencer stand-ins (generated) |
+| benches/ | testbenches: plain ngspice decks, the channel driver, the transducer model, the co-simulation wrapper, the mismatch sweep's configuration, the bias block as the gain-stage testbenches' current and vm source, and under controls/ those testbenches' sequencer stand-ins (generated) |
 | woodamp/ | measurement code (waveforms, ringing envelope, settling) |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | tests/ | tests of the measurement code and the transducer, with their cases, and the planted faults |
