@@ -33,6 +33,9 @@ same capacitors merge and hold, and its memory is the linear recursion m[n] = b 
 m[n-1] with nothing assumed about b. The difference of the two memories, times the memory-to-Vctrl
 gain of about 10.8 taken from the 15 mV step of period 13, is the figure. The reference run also
 gives b (carry_pct), and sample_shift_mv shows how far the overdrive moved the sample on the hold.
+With every stand-in edge 0.1 ns slower (5.1 ns, a scratch copy of the ss_cold deck, ngspice,
+2026-12-21) recovery_mv moved from 12.64 to 12.40 mV, where the same kind of shift moved the old
+figure by 2.3 mV at ff_hot.
 
 What the testbenches still leave out: the C2V, whose output stand-in returns to rest at D.t0 and so
 gives the mass none of the reset kick that moves the channel's common mode at ff_hot
