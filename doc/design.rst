@@ -84,7 +84,7 @@ and a tick number is the tick at whose start the switch moves.
      - every reset phase and ticks 0 and 1 of each read
    * - 28 + a
      - merge: derivative hold joined to the gain-stage input
-     - D.t0 to the next R.t2, and throughout the forced state
+     - D.t1 to the next R.t2, and throughout the forced state
 
 Plate 1 stays on VB from the read step through the VB ticks of the reset phase, since both
 connections are the same switch. After reset or power-down release the first period has no reads,
@@ -120,7 +120,7 @@ read:
    baseline).
 4. The read step moves the C2V output by S[n], and X and H follow by a S[n], where
    a = Cs / (Cs + CH + parasitics) is about 0.37.
-5. samp opens at R.t11, and at D.t0 merge joins H to Z again. Charge sharing gives the summing
+5. samp opens at R.t11, and at D.t1 merge joins H to Z again. Charge sharing gives the summing
    node C1 b (vm + a S[n] - M[n-1]) with b = CH / (CH + C1) of about 0.8, and the feedback
    capacitor of about 17 fF turns it into Vctrl at the outputs.
 
@@ -253,8 +253,8 @@ block. Its plates are two 0.495 pF capacitors to a mass node that carries the 2 
 capacitance, and the top level's 20 pF holds VB. The sequencer and the C2V output are PWL
 stand-ins, which tools/block_controls.py writes into benches/controls/ tick by tick from the logic
 of rtl/sequencer.sv for the axis read in phase 0. The build writes them again and the sign-off
-compares the two. Note that the sequencer closes merge at D.t1, one tick later than the table
-above gives, and the stand-ins follow the sequencer. The C2V stand-in is a source through 1 kOhm
+compares the two. Note that merge closes at D.t1, one tick after the C2V stand-in
+returns to rest. The C2V stand-in is a source through 1 kOhm
 that carries S from R.t5 to D.t0, and rst joins it to the mass through a copy of the C2V's reset
 switch. Outside rst the mass floats, where the channel's C2V holds it at virtual ground, and
 the kick that the C2V's reset gives the mass after a read of nearly full range is left out.

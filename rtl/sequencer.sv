@@ -113,7 +113,7 @@ module sequencer #(
                 ctl_next[MERGE + a] = 1'b1;
             end else begin
                 // The memory splits from the gain-stage input at R.t2, halfway through the
-                // autozero, and joins it again one tick after the hold opens.
+                // autozero, and joins it again at D.t1, two ticks after the sample ends.
                 if (read && tick_next >= 4'd1 && tick_next < 4'd3) ctl_next[AXIS_BITS * a + AZ] = 1'b1;
                 if (!((read && tick_next >= 4'd2) || (after && tick_next == 4'd0))) ctl_next[MERGE + a] = 1'b1;
                 if (read && tick_next >= 4'd2 && tick_next < 4'd4) ctl_next[AXIS_BITS * a + CLAMP] = 1'b1;
