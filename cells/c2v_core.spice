@@ -9,7 +9,7 @@
 
 * nfet unit array, 0.26 uA a unit at tt
 * Two rows of 13 sink pairs (mass and ref alternating) and one row with bias_p_sink, the
-* ibias pair, seven driver_sink pairs and cascode_p_sink, with a dummy at each row end.
+* ibias pair, nine driver_sink pairs and cascode_p_sink, with a dummy at each row end.
 * two units, so a reference branch can be a single unit
 xbias_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=2 mult=2 as=0.0725 ad=0.0725 ps=0.79 pd=0.79
 xbias_p_sink bias_p ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.0725 ad=0.145 ps=0.79 pd=1.58
@@ -63,22 +63,24 @@ xdriver_1 out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 as=2.175 ad=1.0
 xdriver_2 out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 as=1.0875 ad=1.0875 ps=7.79 pd=7.79
 xdriver_3 out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 as=1.0875 ad=1.0875 ps=7.79 pd=7.79
 xdriver_4 out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 as=2.175 ad=1.0875 ps=15.58 pd=7.79
-* 14 units, 3.6 uA at tt. With 12 the output pole under the reset load fell far enough
-* that the mass was still 3.5 mV off vmq when reset opened, and the read began 38 mV high.
-xdriver_sink out ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=14 mult=14 as=0.0725 ad=0.0725 ps=0.79 pd=0.79
+* 18 units, 3.2 uA at ss_cold, where it pulls the mass back down after the plate kicks of
+* a reset phase. With 14 units (2.5 uA) the channel lost its reset at ss_cold.
+xdriver_sink out ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=18 mult=18 as=0.0725 ad=0.0725 ps=0.79 pd=0.79
 
 * compensation
-* 1.1 pF, read GBW 6.7 MHz at ss_cold and 9.4 MHz at tt, read PM 78 deg or more
+* 1.1 pF, read GBW 6.7 MHz at ss_cold and 9.4 MHz at tt, read PM 80 deg or more
 xmiller stage1 out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 * The reset loop drives the 5.3 pF mass at unity feedback, so 9.8 pF more is switched
-* in while rst is high and the crossover drops to 1 to 2 MHz. The 33 kOhm in series puts
+* in while rst is high and the crossover drops to 1.5 to 2.6 MHz. The 33 kOhm in series puts
 * a left-half-plane zero near the output pole.
 * eight kit-size units in a 2 x 4 array
 xmiller_reset stage1 comp_cap sky130_fd_pr__cap_mim_m3_1 w=24.65 l=24.65 m=8 mult=8
 xnulling comp_cap comp_switch vss sky130_fd_pr__res_high_po w=0.35 l=34
-* In reset the output follows the mass up to about 0.77 V, where a pfet at ss_cold is off
-* and a standard nfet is 130 kOhm. The low-threshold nfet is 5.5 kOhm there.
-xcomp_switch comp_switch rst out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Standard nfet on purpose. At ss_cold it has 5.6 kOhm at the 0.61 V rest level and over
+* 100 kOhm above 0.77 V, so the 9.8 pF drops out while a plate kick has the output far up,
+* and the reset loop comes back within the phase. A low-threshold switch that stays on
+* there made the channel lose its reset at ss_cold.
+xcomp_switch comp_switch rst out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * feedback capacitor, 500 fF
 xfeedback out mass sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

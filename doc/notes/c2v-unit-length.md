@@ -4,4 +4,4 @@ The first cut of the unit-device core used nfet units of W 0.5, L 16. Each sink 
 
 The loss is in the testbench's 1 Hz figure only. At 1 kHz both cores give 82 dB, and an open-loop DC sweep of the differential input at a fixed common mode gave 92 dB for both, so the loop testbench's closed-loop extraction is what is sensitive to the pair's operating point. Lowering the folding nodes by 0.2 V with a shorter cascode_n diode brought the figure back to 82 dB at ff_hot.
 
-The units are now L 8. Their saturation voltage is 0.19 V at tt and 0.23 V at ff_hot, the folding nodes sit at 0.30 V at ff_hot, and the gain there is 79.5 dB. A sink has 60 uS at tt, which keeps about two thirds of the noise gain of the long units.
+The units are now L 8. Their saturation voltage is 0.19 V at tt and 0.23 V at ff_hot, the folding nodes sit at 0.30 V at ff_hot, and the gain there is 80.2 dB. A sink has 60 uS at tt, against 44 uS at L 16 and 90 uS in the earlier core.

@@ -1,0 +1,7 @@
+# C2V reset lost in the channel at ss_cold
+
+With the unit-device core as first committed (low-threshold nfet compensation switch of W 2, output sink of 14 units), every C2V block row held, but a 12-period channel run at ss_cold (scratch configuration, schematic, 2026-12-21) never settled a reset. At the start of each reset phase the plates kicked the mass up by about 0.4 V. The output then took 5 us or more to come back and undershot to 0.1 V, so reset opened with the mass 0.1 to 0.3 V off vmq and the next read pinned the output at the supply. The x axis drifted off and grew to 51 nm before the step. The ff_hot run was normal.
+
+Copies of the channel deck stopped at 150 us, with the C2V's internal nodes saved, showed the cause. While the output is high, stage1 sits near vdd and the output falls only as fast as the output sink can discharge the mass and whatever compensation is still connected. The standard nfet switch of the earlier core has over 100 kOhm above 0.77 V at ss_cold, so it drops the 9.8 pF out during the kick and the loop returns quickly. The low-threshold switch kept the 9.8 pF on the output. The earlier core with only that switch changed lost its reset in the same way, and the unit-device core with the standard switch but 14 output units (2.5 uA at ss_cold, against 3.2 uA before) still failed.
+
+The compensation switch is back to the standard nfet of W 1, and the output sink is 18 units (3.2 uA at ss_cold), as in the earlier core. With both, the 150 us run at ss_cold settles every reset within about 3 us, as the earlier core does. The 12-period channel run then kept x at rest up to the step at ss_cold and ff_hot, and the ring's peak after the 1 g step fell from 13.9 to 10.8 nm over one ring cycle at ss_cold and from 12.8 to 9.2 nm at ff_hot. The channel bench itself prints no ring figures from so short a run, so the 100-period run is still needed. Note that the switch's loss of drive above 0.77 V is now part of the design, and no block testbench covers it, because c2v_ac is small-signal and c2v_settle never kicks the mass during reset.
