@@ -40,7 +40,7 @@ cpad mass 0 2p
 * where the channel's C2V holds it at virtual ground.
 xreset in mass rst vddx 0 tgate wn=2 wp=4
 
-.save v(outp) v(outn) v(yp) v(yn) v(in) v(vb) i(vsup) i(vsenseb) i(vib)
+.save v(outp) v(outn) v(plate1) v(plate2) v(yp) v(yn) v(in) v(vb) i(vsup) i(vsenseb) i(vib)
 .control
 tran 10n 233.3333u
 let diff = v(outp) - v(outn)
@@ -65,10 +65,12 @@ let cm_err_mv = cm6*1000
 let idd_ua = (-isup - isenseb + iib)*1e6
 let ibias_ua = iib*1e6
 
-* plate settling over the first two ticks on the gain stage
+* plate settling after the plates join the stage at D.t3 of period 6
+* The plates come from VB, and the stage's loop with the plates on it settles over several ticks.
+* The first entry into the band is taken, since each later refresh dips the held outputs briefly.
 let band = 0.02*abs(v6)
-let err = abs(diff - v6)
-meas tran tlast when err=band cross=last from=206.9444u to=207.8704u
+let err = abs(v(plate1) - v(plate2) - v6)
+meas tran tlast when err=band fall=1 from=206.9444u to=227.7278u
 let settle_us = (tlast - 447*4.6296296296296297e-07)*1e6
 echo "kd = $&kd"
 echo "kd_late = $&kd_late"

@@ -108,3 +108,14 @@ hold_drift_mv 1.36, vctrl_jump_mv 0.29, enable_change_mv 0.30 and s_spread_mv 0.
 call at ff_hot before that row existed ran the four mismatch samples of the tt rows there instead,
 and gave a drift of 3.22, 2.06, 5.11 and 1.32 mV (samples 1 to 4) and a largest jump of 0.37 mV.
 No row judges mismatch at ff_hot, so those figures are recorded here only.
+
+## kd_tran's plate settling
+
+kd_tran's settle_us read about 1.5 ns at every corner, because it measured the stage's outputs
+over a two-tick window rather than the plates. It now takes the plates' difference from D.t3 of
+period 6 until it first comes within 2 % of the held value. That gives 3.75 us at tt, 3.80 us at
+ss_cold and 3.56 us at ff_hot (signoff sim, schematic, 2026-12-21), so the plates settle by about
+D.t11. The outputs first fall to about 40 % of Vctrl when the plates join, and the stage's loop,
+with its small feedback factor and the plates on its outputs, brings them back over eight ticks.
+The refresh of the other two axes' reset phases dips the held difference by about 4 % for a few
+ticks, which is why the first entry into the band is taken.
