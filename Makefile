@@ -7,13 +7,21 @@ SEED ?= 7
 comma := ,
 CHANNEL_RUNS := build/signoff/woodamp.sim.channel/spec/channel
 
-.PHONY: build typ corners mc wake test clean
+.PHONY: build layout typ corners mc wake test clean
 
-build: build/mems.osdi build/cosim/seq_cosim.so build/offset.sp build/controls/kd_tran.spice
+build: build/mems.osdi build/cosim/seq_cosim.so build/offset.sp build/controls/kd_tran.spice build/layout/c2v_core.gds
 
 build/mems.osdi: benches/mems.va
 	mkdir -p build
 	openvaf $< -o $@
+
+# The C2V core's GDS, and its picture in doc/ (committed)
+PYTHON_EXE ?= python3
+layout: build/layout/c2v_core.gds
+
+build/layout/c2v_core.gds: layout/c2v_core.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/c2v_core.py $@ doc/c2v_core_layout.png
 
 # The offset deck is written by the channel driver; benches/offset.sp is its committed copy.
 build/offset.sp: benches/channel.py

@@ -32,7 +32,8 @@ vsense sense_vdd vdd 0
 xbias_read vdd vb vmq_bias_read ibias_read channel_bias
 * loop probe, zero at DC
 vprobe_read vmq_bias_read vmq_read 0 ac 1
-xread sense_vdd 0 mass_read out_read vmq_read reset_off ibias_read c2v_core
+vibias_read ibias_read ibias_core_read 0
+xread sense_vdd 0 mass_read out_read vmq_read reset_off ibias_core_read c2v_core
 * DC path for the floating mass in read, far below the band of interest
 rhold_read out_read mass_read 1e9
 cplates_read mass_read vb 2.97p
@@ -81,8 +82,8 @@ cwire_reset out_reset 0 50f
 .control
 op
 let idd_ua = -i(vsense) * 1e6
-let gm1_us = @m.xread.xinput_mass.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e6
-let ibias_ua = @m.xread.xbias_diode.msky130_fd_pr__nfet_01v8[id] * 1e6
+* The extracted core has no device names, so the bias current is taken from a source in its pin.
+let ibias_ua = i(vibias_read) * 1e6
 * A fallback operating point leaves a loop off its input, and then no figure is printed.
 let op_error_mv = 1000 * max(abs(v(mass_read) - v(vmq_read)), abs(v(mass_reset) - v(vmq_reset)))
 if op_error_mv > 20
@@ -116,6 +117,5 @@ echo "tau_read_us = $&tau_read_us"
 echo "op_error_mv = $&op1.op_error_mv"
 echo "idd_ua = $&op1.idd_ua"
 echo "ibias_ua = $&op1.ibias_ua"
-echo "gm1_us = $&op1.gm1_us"
 .endc
 .end
