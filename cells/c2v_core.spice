@@ -92,8 +92,4 @@ xreset_p out rst_bar mass vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16
 xrst_inv_n rst_bar rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xrst_inv_p rst_bar rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
-* wire load estimate
-cwire_stage1 stage1 vss 10f
-* wire load estimate
-cwire_out out vss 10f
 .ends c2v_core
