@@ -1,4 +1,4 @@
-* bias: beta-multiplier current reference, Vm buffer and quiet vmq
+* bias: beta-multiplier current reference, filtered gain-stage copies, Vm buffer and quiet vmq
 .subckt bias vdd vss vb pd vm vmq ib_c2v ib_gx ib_gy ib_gz
 
 * pd inverter, minimum size
@@ -38,12 +38,63 @@ xpvn vn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=
 xpst st pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpkl kill pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpvm vm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* L 2, because the 0.15 um clamp leaked about 1 nA into vpf at ff_hot, 14 mV across the filter
+xpvf vpf pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xppr pre pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * current outputs, 0.5 uA, twice a core branch
 xo1 ib_c2v vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xo2 ib_gx vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xo3 ib_gy vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xo4 ib_gz vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xo2 ib_gx vpf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xo3 ib_gy vpf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xo4 ib_gz vpf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* gain-stage copy filter
+* The gain stages' tail current follows vpf, so the core's noise would reach the held plates as
+* common mode. 10 MOhm and 5 pF put the pole near 3 kHz, far below the read band.
+xrs vp preb vr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Resistor over an n-well on vdd and bottom plate on vdd, so that vpf rides the supply with the
+* core during a slow ramp. With the resistor over the substrate vpf lagged vp by 3.3 mV at ss_cold.
+xrf vr vpf vdd sky130_fd_pr__res_high_po w=0.35 l=10000
+xcf vpf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* filter precharge
+* Through 10 MOhm the core alone would take hundreds of microseconds to pull 5 pF down from
+* vdd, and the resistor's current pushed the core into its dead state at ss_cold. So xrs keeps
+* the resistor open while pre is high, and a copy of branch 2 at four times its current drives
+* vpf. Its devices see the same gate, source and drain voltages as xn2 and xp2, so vpf lands on vp.
+* Four devices of each size rather than wider ones, because the kit bins its models by width.
+xfd1 rd rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfd2 rd rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfd3 rd rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfd4 rd rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* low-Vt cascode on the enable, so that the copy keeps its current until pre is well below the
+* level where xfw opens
+xfe rd pre fd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfs1 fd vn fns1 vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xfs2 fd vn fns2 vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xfs3 fd vn fns3 vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xfs4 fd vn fns4 vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xfr1 fns1 vss vss sky130_fd_pr__res_high_po w=0.35 l=156
+xfr2 fns2 vss vss sky130_fd_pr__res_high_po w=0.35 l=156
+xfr3 fns3 vss vss sky130_fd_pr__res_high_po w=0.35 l=156
+xfr4 fns4 vss vss sky130_fd_pr__res_high_po w=0.35 l=156
+* As pre falls, xfw opens first while the copy is still balanced, then xrs closes and last the
+* copy stops. In the end the gate sits at vss, below both terminals, so xfw leaks next to nothing
+* into the filter.
+xfw vpf pre rd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* precharge timer
+* pre starts at vdd on its capacitor to vdd and falls only after kill has ended the start-up
+* pulse, since the core sits at the wrong current while st is high.
+* 1/38 of a core branch
+xtm pre vn tm vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtk tm kill vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* about 1 pF, so xrs closes 59 us (ff_hot) to 117 us (ss_cold) after st falls, long after vpf
+* has landed
+xct pre vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* long devices, to keep the current small while pre passes slowly through the threshold
+xtip preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtin preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * VB/2 divider, its own resistance and cvmq make the vmq filter
 * n-well on vb, so that VB ahead of vdd forward-biases no junction

@@ -167,7 +167,8 @@ Blocks
        compensation, 500 fF feedback, reset switch, extra compensation switched in during reset
    * - bias
      - vdd vss vb pd vm vmq ib_c2v ib_gx ib_gy ib_gz
-     - beta-multiplier reference with start-up and power-down, 0.5 uA outputs, Vm divider and
+     - beta-multiplier reference with start-up and power-down, 0.5 uA outputs, the gain stages'
+       copies behind a 3 kHz filter that a copy of the core precharges at start-up, Vm divider and
        buffer, vmq filter
    * - derivative
      - vdd vss in vm clamp conn merge outp outn
