@@ -86,7 +86,7 @@ xcr2 ref2t ref2b sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xrefinvp refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xrefinvn refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * Minimum regular pfets on the top plates, because lvt ones carry five times the channel charge
-* and ref leaves five ticks to settle even at ss_cold.
+* and ref leaves eight ticks to settle even at ss_cold.
 xr1out ref1t refb outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xr1vb ref1t ref vb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xr1cmc ref1b ref cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -72,7 +72,7 @@ and a tick number is the tick at whose start the switch moves.
      - R.t1 to R.t3
    * - 24
      - ref: CMFB refresh, every gain stage
-     - D.t3 to D.t8 of every reset phase
+     - D.t3 to D.t11 of every reset phase
    * - 25
      - force: start-up state of the derivative and gain stages
      - reset, power-down and the first period after release
@@ -92,15 +92,17 @@ and the plates sit on VB. x takes its gain stage at D.t3 of the fifth period, y 
 z two periods later, each at its own D.t3, so no plate moves from VB to the gain stage on one edge
 and the two samples behind each axis's first Vctrl see the other axes' plates held alike.
 
-The CMFB refresh runs from D.t3 to D.t8 of every reset phase, for all three gain stages at once.
+The CMFB refresh runs from D.t3 to D.t11 of every reset phase, for all three gain stages at once.
 It must end only after the mass has settled from the C2V reset. At D.t0 the reset joins the C2V
 output, still at its end-of-read level, to the mass, and at D.t1 plate 2 of the axis just read
-returns from ground to VB. Every plate on a gain stage carries that kick to its stage's outputs,
-by up to 170 mV at ff_hot after a full-range read, and the mass is back within 0.25 mV only by
+returns from ground to VB. Every plate on a gain stage carries that kick to its stage's outputs.
+The C2V takes most of the reset phase to bring the mass back. At ss_cold it swings from about
+0.72 V down to 0.32 V and is within 5 mV of rest only at D.t11, while at ff_hot it has settled by
 D.t5. An earlier table refreshed from D.t0 to D.t2 to share those switching instants, and each
-stage then stored a common mode that depended on another axis's read (doc/notes/gain-cmfb-refresh-ticks.md).
-The refresh now closes with the plates' return at D.t3 and adds one switching instant, D.t8, to each
-reset phase.
+stage then stored a common mode that depended on the reads of the other axes
+(doc/notes/gain-cmfb-refresh-ticks.md). The refresh now closes with the plates' return at D.t3
+and adds one switching instant, D.t11, to each reset phase, five ticks ahead of the next
+baseline sample.
 
 Derivative and gain stage
 -------------------------

@@ -121,9 +121,10 @@ module sequencer #(
             end
         end
 
-        // CMFB refresh from D.t3 to D.t8. The C2V reset kicks the mass at D.t0 and D.t1, and the
-        // refresh must end only once the mass has settled, or every held stage stores the kick.
-        ctl_next[REF] = running && held_next != '0 && phase_next[0] && tick_next >= 4'd3 && tick_next < 4'd8;
+        // CMFB refresh from D.t3 to D.t11. The C2V reset kicks the mass at D.t0 and D.t1 and takes
+        // most of the phase to bring it back at ss_cold, and the refresh must end only once the mass
+        // has settled, or every held stage stores the kick.
+        ctl_next[REF] = running && held_next != '0 && phase_next[0] && tick_next >= 4'd3 && tick_next < 4'd11;
         ctl_next[FORCE] = !running || held_next == '0;
         ctl_next[GND1] = !running;
         // C2V reset: every reset phase and the first two ticks of each read

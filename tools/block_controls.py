@@ -77,7 +77,7 @@ def closed(period, tick, plates_from):
         high.add("conn")
 
     # shared lines
-    if phase % 2 and 3 <= step < 8:
+    if phase % 2 and 3 <= step < 11:
         high.add("ref")
     if phase % 2 or step < 2:
         high.add("rst")
