@@ -241,3 +241,13 @@ sequencer and the C2V output, which tools/block_controls.py writes into benches/
 axis's tick table; the build writes them again and the sign-off compares the two. All four take
 the stage's current from the bias cell (benches/bias_source.spice), so the stage runs on 0.36 uA
 at ss_cold and 0.69 uA at ff_hot as in the channel.
+
+The C2V testbenches (c2v_ac and c2v_settle) load the core as the channel does in x's read. The y
+and z plates sit on holding gain stages through their excitation blocks, with the stages biased
+from the bias cell, and the derivative inputs and the pad load the output and the mass. c2v_ac
+takes the loop gain in place in three configurations: read, reset, and reset with the reference
+input at 0.77 V, the top of the output's excursion after the plate moves at D.t0 and D.t1. Its
+held stages get their operating point from DC-only paths that open above a few Hz. c2v_settle
+reads x at phase 10, runs the reset phase on the tick table and reads x again at phase 12, and
+judges every 8 g read against the charge that the x plates moved (see the note "C2V testbenches
+with held plates and a read after a reset").
