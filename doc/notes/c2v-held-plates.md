@@ -52,12 +52,16 @@ commit 5d6a633 on the same core.
 | pm_reset_high_deg (deg) | | | 78.42 | | **42.43** | | 76.88 |
 | read feedback factor | | 0.0858 | 0.0978 | 0.0958 | 0.1021 | 0.0762 | 0.0906 |
 | read crossover (MHz) | | 0.770 | 0.876 | 0.544 | 0.580 | 0.866 | 1.028 |
-| c2v_settle.error_pct (%) | at most 0.2 | 0.0408 | **0.2258** | 0.0321 | **0.2666** | 0.0484 | not run |
-| first read, worse 8 g sign (%) | | 0.0408 | 0.0401 | 0.0321 | 0.0116 | 0.0484 | not run |
-| second read, worse 8 g sign (%) | | | 0.2258 | | 0.2666 | | not run |
-| second read, 16 g (%) | | | 0.248 | | 0.145 | | not run |
-| shift of a 0 g read, first and second (mV) | | -0.21 | -1.41, -0.96 | -0.41 | -1.58, -1.79 | -0.27 | not run |
-| top of the reset excursion (V) | | | 0.758 | | 0.739 | | not run |
+| c2v_settle.error_pct (%) | at most 0.2 | 0.0408 | **0.2258** | 0.0321 | **0.2666** | 0.0484 | 0.0769 |
+| first read, worse 8 g sign (%) | | 0.0408 | 0.0401 | 0.0321 | 0.0116 | 0.0484 | 0.0493 |
+| second read, worse 8 g sign (%) | | | 0.2258 | | 0.2666 | | 0.0769 |
+| second read, 16 g (%) | | | 0.248 | | 0.145 | | 0.0768 |
+| shift of a 0 g read, first and second (mV) | | -0.21 | -1.41, -0.96 | -0.41 | -1.58, -1.79 | -0.27 | -3.06, -2.84 |
+| top of the reset excursion (V) | | | 0.758 | | 0.739 | | 0.724 |
+
+The excursion in c2v_settle tops at 0.72 to 0.76 V, a little below the 0.77 V of the channel at
+ff_hot, where the x plates return to a stage that holds Vctrl rather than to VB. The reset-top
+configuration therefore uses 0.77 V at every corner.
 
 The held plates raise the read feedback factor by 7 to 19 %, because the mass node looks about
 0.7 pF smaller at the crossover. The read and reset margins grow with it.
@@ -72,8 +76,8 @@ then no longer sets the crossover, which moves from 1.1 to 1.7 MHz. At tt and ff
 configuration keeps 78 and 77 deg.
 
 The second read misses at tt with 0.226 % and at ss_cold with 0.267 % (8 g, positive sign in both),
-against 0.040 % and 0.012 % for the first read. The c2v_settle run at ff_hot with the new testbench
-had not finished when these figures were written. The error depends on the displacement, because
+against 0.040 % and 0.012 % for the first read. At ff_hot it holds with 0.077 % (first read
+0.049 %). The error depends on the displacement, because
 the 0 g shift of the same read is taken out. The held plates are not the
 cause: their summed voltage moves by 1.146 mV during the second read of the 8 g run and 1.139 mV in
 the 0 g run (tt, a probe run of the same deck), which is under 0.01 mV at the output. The reset
