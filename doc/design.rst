@@ -273,3 +273,13 @@ charge that the merged node gained or lost while the stage was clipped or a shif
 on the hold (printed as sample_shift_mv). It is turned into Vctrl with the memory gain
 from the 15 mV step of period 13. The expected value does not depend on b, so the figure is
 well conditioned, and the reference run also prints the carry 1 - b.
+
+The C2V testbenches (c2v_ac and c2v_settle) load the core as the channel does in x's read. The y
+and z plates sit on holding gain stages through their excitation blocks, with the stages biased
+from the bias cell, and the derivative inputs and the pad load the output and the mass. c2v_ac
+takes the loop gain in place in three configurations: read, reset, and reset with the reference
+input at 0.77 V, the top of the output's excursion after the plate moves at D.t0 and D.t1. Its
+held stages get their operating point from DC-only paths that open above a few Hz. c2v_settle
+reads x at phase 10, runs the reset phase on the tick table and reads x again at phase 12, and
+judges every 8 g read against the charge that the x plates moved (see the note "C2V testbenches
+with held plates and a read after a reset").
