@@ -317,3 +317,41 @@ ff_hot with VB 1.224 V and at ff, -40 C several axes move together at the end of
 (doc/notes/gain-limit-level.md). The mass never passed 29.9 % of the gap and y stayed within
 9.6 nm at these eight crossings. A limit set by a reference rather than a threshold is the open
 step (signoff/pending, crossings).
+
+CMFB refresh moved out of the reset kick
+----------------------------------------
+
+The overload testbench ran again at the three crossings where its held common mode had missed
+worst, with the refresh moved from D.t0 to D.t2 to D.t3 to D.t8 and the earlier C2V core and bias
+block (signoff sim, schematic, 2026-12-21, commit 5d6a633). The refresh now ends at D.t11, with the
+drawn unit-device core and the filtered gain-stage bias, and that design has not been run at the
+crossings yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - held common mode, refresh D.t0 to D.t2 (mV)
+     - refresh D.t3 to D.t8 (mV)
+     - x shrink
+     - z shrink
+   * - ff_hot with VB 1.224 V
+     - 86.9
+     - 15.9
+     - 14.9
+     - 3.07
+   * - ff, 1.62 V, 85 C
+     - 79.7
+     - 17.8
+     - 7.28
+     - 2.45
+   * - ss, 1.98 V, -40 C
+     - 65.3
+     - 136.5
+     - 89.3
+     - 17.7
+
+At ss, 1.98 V, -40 C the C2V's reset had not brought the mass back by D.t8. It was near 0.88 V
+through D.t3 to D.t6, fell to 0.03 V at D.t9 and was still 80 to 100 mV low when the next read
+began, so the refresh stored the excursion. The refresh to D.t11 answers the locked corners, but the
+reset recovery at this crossing is longer than the phase (doc/notes/gain-cmfb-refresh-ticks.md).

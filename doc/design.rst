@@ -192,6 +192,20 @@ The top level (cells/woodamp.spice) gives each group of blocks its own supply pi
 stages, switches), so that the testbench measures their currents apart. Every OTA, the
 gain stages' included, takes its current from the bias block through an ibias pin.
 
+Layout
+------
+
+The C2V core is drawn by layout/c2v_core.py with klayout.db (make layout), from the netlist in
+cells/c2v_core.spice, which is written in the fingers and units that are drawn. The nfet and pfet
+unit arrays, the input pair (eight fingers a side, AABBBBAA over BBAAAABB, with end dummies) and
+the other device groups sit in rows, each in its own tap ring, under a row of MIM capacitors
+(the Miller capacitor, the reset compensation as eight 24.65 um units and Cfb). The block is
+253.5 um by 185.8 um. signoff/c2v_core.toml checks DRC and LVS and judges the margin row on the
+extracted core, and every testbench of the channel that holds the core simulates its extracted
+netlist (capacitance only), so the core carries no wire-load estimates. The placement and the
+checks are in doc/notes/c2v-layout.md. The derivative's 31.4 um hold is over the 30 um that the
+kit's MIM generator allows and must become an array of units when the derivative is drawn.
+
 Trim
 ----
 

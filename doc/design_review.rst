@@ -285,3 +285,119 @@ the switch charge and the leakage of the floating node sound, and raised rows 25
      - major
      - Open. A level set by a reference near 0.3 V is next, after a fresh review.
      - ``overload`` and ``gain_overload`` at the ten crossings (doc/crossings.rst).
+
+Review of the netlists before the drawing
+-----------------------------------------
+
+Before the C2V core was drawn, the landed netlists, testbenches and notes were reviewed again with
+three scratch decks at ff_hot. The findings below were worked on in one change. The CMFB refresh
+move changes the tick table, so a reviewer who had only the specification and the changed plan
+worked cases through it first. That reviewer found the settling of the kick before the refresh
+opens, the refresh after each of the three reads, the just-read axis's amplify and plate return
+under the refresh, and start-up and power-down release sound, and raised rows 36 to 38. The
+refresh first ran from D.t3 to D.t8, as reviewed. Channel runs then showed that the C2V takes most
+of the reset phase to bring the mass back at tt and ss_cold, and the refresh now ends at D.t11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 35
+     - The CMFB refresh ran from D.t0 to D.t2, while the C2V's reset and the return of plate 2
+       kicked the mass by 120 to 180 mV, so every held stage stored a common mode set by another
+       axis's read (up to 84 mV in the overload at ff_hot).
+     - major
+     - Refresh from D.t3 to D.t11 (rtl/sequencer.sv, doc/notes/gain-cmfb-refresh-ticks.md). With
+       D.t3 to D.t8 the overload's held common mode fell from 84.1 to 16.1 mV at ff_hot but rose
+       from 11 to 34 mV at tt and to 136 mV at ss, 1.98 V, -40 C, where the mass was still 140 to
+       500 mV off at D.t8.
+     - ``overload`` and ``range`` cm_error_mv at every corner; the crossings in doc/crossings.rst.
+   * - 36
+     - The refresh capacitors' bottom plates are switched by minimum nfets, with little drive if
+       cmc sits near 0.9 V (review of the refresh move, estimated).
+     - minor
+     - No change. A scratch copy of kd_tran that saves the refresh capacitors showed cmc at 0.42 V
+       (ss_cold) and 0.97 V (ff_hot), and the share complete within one tick (1.2 to 0.09 mV at
+       ss_cold, 12.9 to 0.01 mV at ff_hot).
+     - Run once outside CI (signoff sim, schematic, 2026-12-21).
+   * - 37
+     - The later refresh adds a switching instant to each reset phase, 60 to 135 time points a
+       period (review of the refresh move, estimated).
+     - minor
+     - Accepted. The channel testbenches print points_per_period.
+     - ``channel``, ``range`` and ``overload`` points_per_period.
+   * - 38
+     - One ref line swaps the refresh capacitors between their charge and share switches on one
+       edge, against the rule that every break comes one tick before its make (review of the
+       refresh move).
+     - minor
+     - Accepted as a named exception. The overlap moves about 0.05 fC onto cmc (estimated).
+     - None beyond the channel's cm_error_mv.
+   * - 39
+     - The reset compensation's switch is one standard nfet, which nearly opens with the output at
+       the top of its reset excursion (0.77 V) at ss_cold.
+     - major
+     - Open. A low-threshold switch that stays on made the channel lose its reset at ss_cold, since
+       the 9.8 pF then has to be slewed by the first stage (doc/notes/c2v-channel-reset-recovery.md),
+       so the standard switch is kept and the margin at the top of the excursion is missed (30.4
+       deg at ss_cold on the extracted core). A reset that does not leave 0.6 pC for the C2V to take
+       back at D.t1 is the next step.
+     - ``c2v_ac`` pm_reset_high_deg, inside pm_deg, every corner; pending.
+   * - 40
+     - c2v_ac and c2v_settle held the y and z plates on an ideal VB, and c2v_settle never read
+       after a reset that follows a read.
+     - major
+     - Both testbenches hold the plates on real gain stages through excitation blocks, and
+       c2v_settle reads x again after its reset phase on the tick table
+       (doc/notes/c2v-held-plates.md). The read after the reset misses 0.2 % at tt and ss_cold.
+     - ``c2v_ac``, ``c2v_settle`` at every corner; pending.
+   * - 41
+     - The C2V was written in single devices of other model bins than its W 1 diode, its reset
+       capacitor was one 70 um plate, and 0.8 uA folded at ff_hot.
+     - major
+     - Unit nfet (W 0.5, L 8) and pfet (W 3.5, L 1) arrays, the pair in eight fingers a side in a
+       common centroid with dummies, the reset capacitor as eight 24.65 um units. 2.06 to 3.92 uA
+       folds over the corners (doc/notes/c2v-drawn-units.md). The core is drawn from this netlist.
+     - ``c2v_ac``, ``c2v_settle`` and ``noise``; signoff/c2v_core.toml (DRC, LVS, extracted row).
+   * - 42
+     - Read noise of 2236 ug/rtHz at tt, 85 C, mostly the bias reference through the held gain
+       stages, which reaches the force on the mass.
+     - major (stretch row)
+     - L 8 folding sinks (2236 to 2161 ug/rtHz) and the gain stages' copies of the reference behind
+       10 MOhm and 5 pF, precharged at start-up (2161 to 1491 on the schematic core,
+       doc/notes/bias-gain-filter.md). The held stages' own tail mirrors are now the largest term.
+     - ``noise`` at 85 C, stretch row.
+   * - 43
+     - gain_overload's recovery_mv judged period 10, where a memory error is attenuated by about
+       0.04.
+     - major
+     - It judges the memory left for period 8 against a run with the summing node held
+       (doc/notes/gain-bench-stand-ins.md). It now misses at ss_cold (12.4 mV), through the plates'
+       kick on vm at R.t1, which the channel has too.
+     - ``gain_overload`` at every corner; pending.
+   * - 44
+     - gain_overload had no mass, no C2V and no reset phases, and kd_tran, trim and gain_overload
+       took vm from an ideal source through 1 kOhm and switched the plates with wider gates.
+     - minor
+     - The three testbenches take vm from the bias cell's buffer and drive the plates through the
+       excitation block onto a mass node with a copy of the C2V's reset switch. The reset kick is
+       still left out, and the row's text says so.
+     - ``kd_tran``, ``trim``, ``gain_overload``.
+   * - 45
+     - The hold drift ran at tt only, so leakage at 85 C was never judged.
+     - minor
+     - A row on the drift at ff_hot without mismatch, 1.36 mV against 3 mV.
+     - ``hold`` at ff_hot.
+   * - 46
+     - The design table gave the merge's close at D.t0, where the sequencer closes it at D.t1, and
+       kd_tran's settle_us read 1.5 ns at every corner, because it measured the stage's outputs
+       over a two-tick window.
+     - minor
+     - Documents follow the sequencer. settle_us now takes the plates from D.t3 to their first
+       entry into a 2 % band, 3.6 to 3.8 us.
+     - ``kd_tran`` settle_us (printed).

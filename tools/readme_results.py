@@ -83,7 +83,9 @@ def main(folder):
         BEGIN,
         f"Run: `signoff run signoff/woodamp.toml` (signoff {report['version']}) on {when}{commit}, verdict "
         f"**SIGNOFF {report['verdict']}**; checks: " + ", ".join(f"{name} {status}" for name, status in statuses.items()) + ".",
-        "Every figure below comes from schematic netlists with estimated wire loads; no block is drawn yet.",
+        "The C2V core is drawn, and every testbench that holds it simulates its extracted netlist (capacitance",
+        "only). The other blocks are schematics with estimated wire loads, so each figure that involves them is",
+        "a schematic figure with the extracted core inside.",
         "",
         table,
         "",

@@ -141,22 +141,31 @@ step on y and the overload testbench a 16 g step on x together with a 24 g, 100 
 every corner. The derivative's memory is the charge of a hold on vm merged with the gain stage's input
 capacitor, which a clipped gain stage cannot reach, and two diodes across the gain-stage outputs limit
 Vctrl so that their common mode stays in control. The limit's level follows the diodes' threshold,
-about 0.36 V at ss_cold and 0.21 V at ff_hot, so at ff_hot the shock on z decays slowly. At ff_hot
-the held common mode also moves by more than the row allows, on x and y together, at the start of
-the reset phase after a nearly full-range read of z. The range rows hold at eight of the ten
-corner crossings; at ff, 1.62 V, 85 C the held common mode reached 74.7 mV, and at ss_cold with
-VB 1.176 V the range run on gear stopped on "timestep too small" (a trapezoidal run there gave a
-shrink of 7.34 and 4.7 mV of common mode). The misses at the crossings are in doc/crossings.rst,
-and what the waveforms show of both causes is in doc/notes/gain-limit-level.md.
+about 0.36 V at ss_cold and 0.21 V at ff_hot, so at ff_hot the shock on z decays slowly. The gain
+stages refresh their common-mode feedback from D.t3 to D.t11 of every reset phase, after the C2V's
+reset has brought the mass back from the kick of the plate moves. An earlier refresh from D.t0 to
+D.t2 stored that kick and let the held common mode move by 84 mV at ff_hot in the overload
+(doc/notes/gain-cmfb-refresh-ticks.md).
+
+The C2V core is drawn (`make layout`, a klayout.db script), and signoff/c2v_core.toml judges the
+drawn core alone with DRC, LVS, extraction and its margin row on the extracted netlist. Its
+testbenches now hold the y and z plates on real gain stages, read once more after a reset phase, and
+take the reset margin with the output at the top of its reset excursion. Two C2V rows are missed
+there. The reset compensation's switch nearly opens at 0.77 V at ss_cold, and the read that follows
+a reset phase settles to 0.2 % only at ff_hot. Both come from the 0.6 pC that the C2V's reset takes
+back from the mass at D.t1 (doc/notes/c2v-held-plates.md, doc/notes/c2v-channel-reset-recovery.md).
+
+![C2V core layout](doc/c2v_core_layout.png)
 
 Rows that are not met yet, and parts of the specification not built yet, are listed in
 [signoff/pending](signoff/pending).
 
 ## Set-up
 
-The machine needs ngspice 45 with d_cosim, OpenVAF, Verilator, the SKY130 kit under `$PDK_ROOT`, and the
-project's sign-off tool `signoff`. The sign-off is `signoff run signoff/woodamp.toml`. Its last line is the
-verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
+The machine needs ngspice 45 with d_cosim, OpenVAF, Verilator, Magic, Netgen, KLayout with its Python
+module, the SKY130 kit under `$PDK_ROOT`, and the project's sign-off tool `signoff`. The sign-off is
+`signoff run signoff/woodamp.toml` for the channel and `signoff run signoff/c2v_core.toml` for the drawn
+C2V core. Each last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
 On a fresh machine, this runs the main job (the whole channel at tt, 1.8 V and 27 C, with a 1 g x step
@@ -171,7 +180,9 @@ runs of 30 to 40 minutes on one thread each share the eight cores:
 
     python3 -m pip install -r requirements.txt && make test
 
-Other targets: `make corners` runs the channel at tt, ss_cold and ff_hot, `make mc SEED=7` at tt with
+Other targets: `make layout` draws the C2V core into build/layout/c2v_core.gds and its picture
+doc/c2v_core_layout.png (the build and the tests run it too), `make corners` runs the channel at tt,
+ss_cold and ff_hot, `make mc SEED=7` at tt with
 four mismatch samples, and `make wake` from power-down release at ss_cold. `make mc` holds every sample
 to the channel's shrink and supply limits through the sweep's own rows (benches/mc.toml), prints each
 sample's figures and fails when a sample misses.
@@ -199,6 +210,7 @@ and make mc ran side by side, with block testbenches beside them, in 41 minutes.
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | testbenches: plain ngspice decks, the channel driver, the transducer model, the co-simulation wrapper, the mismatch sweep's configuration, the bias block as the gain-stage testbenches' current and vm source, and under controls/ those testbenches' sequencer stand-ins (generated) |
 | woodamp/ | measurement code (waveforms, ringing envelope, settling) |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
-| tests/ | tests of the measurement code and the transducer, with their cases, and the planted faults |
+| layout/ | the drawing script of the C2V core (klayout.db) |
+| signoff/ | the sign-off configurations of the channel and the drawn C2V core, their locked limits and the pending list |
+| tests/ | tests of the measurement code and the transducer, with their cases, and the planted faults (circuit and layout) |
 | tools/ | plots, the README results table, and the generator of benches/controls/ |
