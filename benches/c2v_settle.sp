@@ -100,14 +100,17 @@ cfloat_z float_z 0 20f
 rfloat_z float_z 0 1g
 cwire out 0 50f
 
-* copy of Cfb, for its value at this corner
-vfeedback_copy feedback_top 0 0 ac 1
-xfeedback_copy feedback_top 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* unpowered copy of the core, for the capacitance between its output and the mass
+* The drawn core adds wiring between out and mass to Cfb, and the output settles to the charge
+* over that sum, so the reference takes the whole of it from the core itself.
+vfeedback_out feedback_out 0 0 ac 1
+vfeedback_mass feedback_mass 0 0
+xfeedback_copy 0 0 feedback_mass feedback_out 0 0 0 c2v_core
 
 .control
-* Cfb at this corner, from the admittance of the copy at 1 MHz
+* feedback capacitance at this corner, from the copy's admittance at 1 MHz with the mass held
 ac lin 1 1meg 1meg
-let cfb = abs(imag(i(vfeedback_copy))) / (2 * pi * 1e6)
+let cfb = abs(imag(i(vfeedback_mass))) / (2 * pi * 1e6)
 
 * One run for each x displacement, held through both reads: 8 g of either sign, 16 g, and 0 g.
 * Every sample is read 5 ns before the edge that ends it, the baseline at R.t4 and the signal

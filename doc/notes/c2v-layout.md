@@ -55,3 +55,20 @@ The reset configuration loses about 5 deg. The largest wiring capacitances are 2
 - Contact rows are centred on the 5 nm grid. Centring them on an odd span gave off-grid licons in the rings at first.
 - The poly resistor follows the kit's generator: 2.1 um heads with a 2.0 um by 0.19 um licon each, RPM 1.27 um wide, and the poly.res marker over the 34 um body only. Magic then extracts res_high_po_0p35 with l = 34.
 - NPC is drawn over every row of poly contacts, although neither deck flags a poly contact without it (the KLayout rule licon.15 only checks the enclosure where NPC exists).
+
+## The extracted core in the channel
+
+The core's layout key is in signoff/woodamp.toml, and its netlist no longer carries wire-load
+estimates. With the 31 fF between mass and out, an unpowered copy of the extracted core measures
+534.7 fF between its output and the mass at tt (a scratch AC deck from the c2v_settle run folder,
+2026-12-21), so the C2V's gain is about 6 % below that of the 500 fF MIM alone. c2v_settle had
+taken its reference from a copy of the MIM and read that 6 % as a settling error (5.1 to 6.6 % on
+the extracted core). It now takes the feedback capacitance from an unpowered copy of the core,
+which on the schematic is the MIM within the reset switch's junctions. Keeping the mass trunk
+further from the output, or shielding it, would bring the gain back nearer 10.8 mV/g.
+
+With that reference c2v_settle still misses on the extracted core: the first read is 0.90 %, 0.81 %
+and 1.23 % short at tt, ss_cold and ff_hot, and the read after a reset 1.17 %, 0.86 % and 1.29 %
+(signoff sim, extracted core, 2026-12-21). The schematic core gave 0.01 to 0.05 % on its first read
+against its MIM. So about 1 % of gain is lost in the drawn core beyond the capacitance between out
+and mass, and where it goes is not traced yet.
