@@ -354,7 +354,10 @@ of the reset phase to bring the mass back at tt and ss_cold, and the refresh now
      - major
      - Both testbenches hold the plates on real gain stages through excitation blocks, and
        c2v_settle reads x again after its reset phase on the tick table
-       (doc/notes/c2v-held-plates.md). The read after the reset misses 0.2 % at tt and ss_cold.
+       (doc/notes/c2v-held-plates.md). On the schematic core the read after the reset missed 0.2 %
+       at tt and ss_cold (0.226 and 0.267 %). On the extracted core every read misses by 0.8 to
+       1.3 % against the in-place feedback capacitance, a gain error of the drawn core that is not
+       traced yet (doc/notes/c2v-layout.md).
      - ``c2v_ac``, ``c2v_settle`` at every corner; pending.
    * - 41
      - The C2V was written in single devices of other model bins than its W 1 diode, its reset
