@@ -1,0 +1,15 @@
+# Channel: the step run at ss_cold stopped on a too small time step
+
+In the clean-clone CI run at commit ac06090 (2026-12-21), the channel testbench's 1 g step run
+at ss_cold stopped with "Timestep too small" at 1.206 ms, about period 34 and near the end of z's
+reset phase, so ring_shrink has no value there. The runs at tt and ff_hot went on. The same deck
+had run to its end at ss_cold before the C2V core was drawn and the CMFB refresh moved to D.t3 to
+D.t11.
+
+Cause: not found yet. The commit changed three things that reach this run: the extracted core with
+its wiring capacitances in place of the schematic core, the refresh's new opening edge at D.t11,
+and the filtered bias of the gain stages. The range testbench had already stopped the same way at
+ss_cold and integrates with gear (channel-range-timestep.md).
+
+Next: the step run on gear at ss_cold (a scratch configuration with --gear was started beside the
+CI run), and then the channel's step runs on gear at every corner if it holds there.
