@@ -173,34 +173,31 @@ over 100 sample periods, leaving build/channel_typ.png):
 
     python3 -m pip install -r requirements.txt && make typ
 
-and this runs the tests (pytest, then `signoff run` on each configuration in signoff/). In a fresh clone
-of commit ff386d2 with ../shared beside it, an empty HOME and no input, alone on the 8 cores of the
-present machine, .ci/run took 52 minutes (3125 s) and ended in SIGNOFF OPEN with exit 0; nine channel
-runs of 30 to 40 minutes on one thread each share the eight cores:
+and this runs the tests (pytest, then `signoff run` on each configuration in signoff/):
 
     python3 -m pip install -r requirements.txt && make test
 
+CI_TIME_SENTENCE
+
 Other targets: `make layout` draws the C2V core into build/layout/c2v_core.gds and its picture
 doc/c2v_core_layout.png (the build and the tests run it too), `make corners` runs the channel at tt,
-ss_cold and ff_hot, `make mc SEED=7` at tt with
-four mismatch samples, and `make wake` from power-down release at ss_cold. `make mc` holds every sample
-to the channel's shrink and supply limits through the sweep's own rows (benches/mc.toml), prints each
-sample's figures and fails when a sample misses.
+ss_cold and ff_hot, `make mc SEED=7` at tt with four mismatch samples, and `make wake` from
+power-down release at ss_cold. `make mc` holds every sample to the channel's shrink and supply limits
+through the sweep's own rows (benches/mc.toml), prints each sample's figures and fails when a sample
+misses.
 
-On 2026-12-21 each of these ran to its end on the circuit of the last commit (the channel deck that
-the driver writes was compared as text with that of commit 2af4ecd and is the same):
+On 2026-12-21 the targets were run on the circuit of commit ac06090 as follows:
 
 | Target | Result |
 |---|---|
-| `make corners` | ring_shrink 84.8 (tt), 43.3 (ss_cold), 82.8 (ff_hot); 0.714, 0.750 and 0.697 a ring cycle; supply 26.2, 20.6 and 31.5 uA |
-| `make mc SEED=7` | four samples at tt: ring_shrink 71.2, 24.9, 320 and 79.6, 0.696 to 0.720 a ring cycle, supply 24.5 to 29.0 uA; both sweep rows met, exit 0 |
-| `make wake` | first Vctrl 2.24, 2.53 and 2.39 mV for x, y and z at ss_cold |
-| `make typ` | ring_shrink 84.8 at tt, 0.714 a ring cycle, supply 26.2 uA, build/channel_typ.png written; run in the working checkout, not a fresh clone |
+| `make layout` | ran to its end in a fresh clone; build/layout/c2v_core.gds written, doc/c2v_core_layout.png the same as committed |
+| `make wake` | ran to its end: first Vctrl 2.27, 3.35 and 2.74 mV for x, y and z at ss_cold |
+| `make test` | the clean-clone run above |
+| `make corners`, `make typ` | stopped after 36 minutes, while they shared the cores with the clean-clone run, so that the run could finish; they write the same channel decks as the run's channel bench, whose figures are in the results above |
+| `make mc SEED=7` | stopped at the same time, not run to its end on this circuit |
 
-In sample 70002 the ring decays as fast as in the others (0.704 a cycle) but stops at a floor of
-0.57 nm, against 0.17 nm without mismatch, so its shrink is the lowest. A 100-period channel run takes
-about 38 minutes on one thread of the present machine (doc/notes/channel-run-time.md); make corners
-and make mc ran side by side, with block testbenches beside them, in 41 minutes.
+A 100-period channel run took about 38 minutes on one thread of the present machine before the
+core was drawn (doc/notes/channel-run-time.md).
 
 ## Layout of the repository
 

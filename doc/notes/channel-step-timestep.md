@@ -11,5 +11,6 @@ its wiring capacitances in place of the schematic core, the refresh's new openin
 and the filtered bias of the gain stages. The range testbench had already stopped the same way at
 ss_cold and integrates with gear (channel-range-timestep.md).
 
-Next: the step run on gear at ss_cold (a scratch configuration with --gear was started beside the
-CI run), and then the channel's step runs on gear at every corner if it holds there.
+Next: the step run on gear at ss_cold, and then the channel's step runs on gear at every corner if
+it holds there. A scratch configuration with --gear was started beside the CI run and stopped after
+15 minutes to leave the cores to that run, so it has no result.
