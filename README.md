@@ -178,7 +178,29 @@ and this runs the tests (pytest, then `signoff run` on each configuration in sig
 
     python3 -m pip install -r requirements.txt && make test
 
-CI_TIME_SENTENCE
+A fresh clone of commit ac06090 with ../shared beside it, an empty HOME and no input ran .ci/run on
+the present machine on 2026-12-21 from 18:49, sharing the 8 cores with make corners, make mc and
+make typ for its first 36 minutes. pytest passed (24 tests) and `signoff run signoff/c2v_core.toml`
+ended in SIGNOFF OPEN. `signoff run signoff/woodamp.toml` was still running at 20:45, more than
+two hours in, with the overload run at ss_cold, the hold run at ff_hot and the later testbenches
+left, so its verdict and the results table from it are not in this README. The table above is
+still that of the run at ff386d2. The figures that the run at ac06090 had printed by then are below,
+read from its run folders (extracted C2V core, schematic elsewhere).
+
+| Testbench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| channel ring_shrink | 50.7 | stopped at 1.206 ms (timestep too small) | 101.6 |
+| channel decay per ring cycle | 0.736 | - | 0.708 |
+| channel supply (uA) | 28.9 | - | 38.3 |
+| channel time points a period | 1131 | - | 1116 |
+| range ring_shrink, held common mode (mV) | 8.95, 8.8 | 7.55, 1.8 | 8.70, 15.9 |
+| overload x and z shrink, held common mode (mV) | 23.6, 4.69, 9.2 | not finished | 11.7, 2.83, 16.5 |
+| hold jump and drift (mV), four samples at tt | 0.30 to 0.91, 0.71 to 1.77 | | |
+| c2v_ac pm_deg (deg), reset at 0.77 V included | 67.4 | 30.4 | 65.4 |
+| c2v_settle error_pct (%) | 1.17 | 0.86 | 1.29 |
+| noise at 85 C (ug/rtHz, stretch) | 1365 | | |
+| startup (us) | 20.7 | 25.6 | 16.1 |
+
 
 Other targets: `make layout` draws the C2V core into build/layout/c2v_core.gds and its picture
 doc/c2v_core_layout.png (the build and the tests run it too), `make corners` runs the channel at tt,
