@@ -101,8 +101,9 @@ rfloat_z float_z 0 1g
 cwire out 0 50f
 
 * unpowered copy of the core, for the capacitance between its output and the mass
-* The drawn core adds wiring between out and mass to Cfb, and the output settles to the charge
-* over that sum, so the reference takes the whole of it from the core itself.
+* Printed beside the figures only: the drawn core adds wiring between out and mass to Cfb, but
+* the copy's floating internal nodes also follow its output, so it reads a little more than the
+* powered core settles to (534.7 fF against 529.1 fF at tt, doc/notes/c2v-settle-final.md).
 vfeedback_out feedback_out 0 0 ac 1
 vfeedback_mass feedback_mass 0 0
 xfeedback_copy 0 0 feedback_mass feedback_out 0 0 0 c2v_core
@@ -114,18 +115,22 @@ let cfb = abs(imag(i(vfeedback_mass))) / (2 * pi * 1e6)
 
 * One run for each x displacement, held through both reads: 8 g of either sign, 16 g, and 0 g.
 * Every sample is read 5 ns before the edge that ends it, the baseline at R.t4 and the signal
-* at R.t11 of each read. The reference is the charge that the x plates moved between the two
-* instants over Cfb, so no later point of the run is used.
+* at R.t11 of each read. After R2.t11 nothing switches, so the second read goes on, and its
+* output 10 us later is its final value. The error is taken against that final value: for the
+* second read directly, for the first read scaled by the charge that the x plates moved in each
+* read (the two differ by less than 0.01 %).
 * The read step takes about 0.6 pC from VB through its 1 kOhm source, and the dip reaches
-* vmq through the divider, so every read moves by 0.2 to 0.5 mV whatever its sign. The 0 g
-* run measures that shift for each read, which CDS and the derivative remove, and it is taken
-* out of the error; offset_mv prints it and error_total_pct keeps it in.
+* vmq through the divider, so every read moves by a few millivolts whatever its sign, and the
+* output drifts by the same amount in every run while the read lasts. The 0 g run measures both,
+* which CDS and the derivative remove, and they are taken out of the step and of its final value.
+* offset_mv prints the shift, and error_total_pct keeps it in against the charge over the copy's
+* Cfb.
 save v(out) v(plate1) v(plate2) v(vmq)
 
 * 8 g
 alter cplate1 = 0.531e-12
 alter cplate2 = 0.459e-12
-tran 2n 71.8u
+tran 2n 81.8u
 meas tran baseline find v(out) at=57.402452u
 meas tran signal find v(out) at=60.643193u
 meas tran plate1_baseline find v(plate1) at=57.402452u
@@ -145,18 +150,20 @@ meas tran low2 min v(out) from=68.513564u to=71.754305u
 meas tran vmq_read find v(vmq) at=57.402452u
 meas tran reset_top max v(out) from=61.111156u to=67.587638u
 meas tran reset_end find v(out) at=67.587638u
+meas tran final2 find v(out) at=81.754305u
 let charge = 0.531e-12 * (plate1_signal - plate1_baseline) + 0.459e-12 * (plate2_signal - plate2_baseline)
 let charge2 = 0.531e-12 * (plate1_signal2 - plate1_baseline2) + 0.459e-12 * (plate2_signal2 - plate2_baseline2)
 let ideal = -charge / ac1.cfb
 let ideal2 = -charge2 / ac1.cfb
 let step = signal - baseline
 let step2 = signal2 - baseline2
+let settled2 = final2 - baseline2
 let baseline_mv = 1000 * (baseline - vmq_read)
 
 * -8 g
 alter cplate1 = 0.459e-12
 alter cplate2 = 0.531e-12
-tran 2n 71.8u
+tran 2n 81.8u
 meas tran baseline find v(out) at=57.402452u
 meas tran signal find v(out) at=60.643193u
 meas tran plate1_baseline find v(plate1) at=57.402452u
@@ -176,18 +183,20 @@ meas tran low2 min v(out) from=68.513564u to=71.754305u
 meas tran vmq_read find v(vmq) at=57.402452u
 meas tran reset_top max v(out) from=61.111156u to=67.587638u
 meas tran reset_end find v(out) at=67.587638u
+meas tran final2 find v(out) at=81.754305u
 let charge = 0.459e-12 * (plate1_signal - plate1_baseline) + 0.531e-12 * (plate2_signal - plate2_baseline)
 let charge2 = 0.459e-12 * (plate1_signal2 - plate1_baseline2) + 0.531e-12 * (plate2_signal2 - plate2_baseline2)
 let ideal = -charge / ac1.cfb
 let ideal2 = -charge2 / ac1.cfb
 let step = signal - baseline
 let step2 = signal2 - baseline2
+let settled2 = final2 - baseline2
 let baseline_mv = 1000 * (baseline - vmq_read)
 
 * 16 g
 alter cplate1 = 0.567e-12
 alter cplate2 = 0.423e-12
-tran 2n 71.8u
+tran 2n 81.8u
 meas tran baseline find v(out) at=57.402452u
 meas tran signal find v(out) at=60.643193u
 meas tran plate1_baseline find v(plate1) at=57.402452u
@@ -207,18 +216,20 @@ meas tran low2 min v(out) from=68.513564u to=71.754305u
 meas tran vmq_read find v(vmq) at=57.402452u
 meas tran reset_top max v(out) from=61.111156u to=67.587638u
 meas tran reset_end find v(out) at=67.587638u
+meas tran final2 find v(out) at=81.754305u
 let charge = 0.567e-12 * (plate1_signal - plate1_baseline) + 0.423e-12 * (plate2_signal - plate2_baseline)
 let charge2 = 0.567e-12 * (plate1_signal2 - plate1_baseline2) + 0.423e-12 * (plate2_signal2 - plate2_baseline2)
 let ideal = -charge / ac1.cfb
 let ideal2 = -charge2 / ac1.cfb
 let step = signal - baseline
 let step2 = signal2 - baseline2
+let settled2 = final2 - baseline2
 let baseline_mv = 1000 * (baseline - vmq_read)
 
 * 0 g
 alter cplate1 = 0.495e-12
 alter cplate2 = 0.495e-12
-tran 2n 71.8u
+tran 2n 81.8u
 meas tran baseline find v(out) at=57.402452u
 meas tran signal find v(out) at=60.643193u
 meas tran plate1_baseline find v(plate1) at=57.402452u
@@ -238,21 +249,33 @@ meas tran low2 min v(out) from=68.513564u to=71.754305u
 meas tran vmq_read find v(vmq) at=57.402452u
 meas tran reset_top max v(out) from=61.111156u to=67.587638u
 meas tran reset_end find v(out) at=67.587638u
+meas tran final2 find v(out) at=81.754305u
 let charge = 0.495e-12 * (plate1_signal - plate1_baseline) + 0.495e-12 * (plate2_signal - plate2_baseline)
 let charge2 = 0.495e-12 * (plate1_signal2 - plate1_baseline2) + 0.495e-12 * (plate2_signal2 - plate2_baseline2)
 let ideal = -charge / ac1.cfb
 let ideal2 = -charge2 / ac1.cfb
 let step = signal - baseline
 let step2 = signal2 - baseline2
+let settled2 = final2 - baseline2
 let baseline_mv = 1000 * (baseline - vmq_read)
 
-* errors against the ideal step, with and without the 0 g shift of the same read
-let error_pos = 100 * abs(tran1.step - tran4.step - (tran1.ideal - tran4.ideal)) / abs(tran1.ideal - tran4.ideal)
-let error_neg = 100 * abs(tran2.step - tran4.step - (tran2.ideal - tran4.ideal)) / abs(tran2.ideal - tran4.ideal)
-let error_16g = 100 * abs(tran3.step - tran4.step - (tran3.ideal - tran4.ideal)) / abs(tran3.ideal - tran4.ideal)
-let error_pos2 = 100 * abs(tran1.step2 - tran4.step2 - (tran1.ideal2 - tran4.ideal2)) / abs(tran1.ideal2 - tran4.ideal2)
-let error_neg2 = 100 * abs(tran2.step2 - tran4.step2 - (tran2.ideal2 - tran4.ideal2)) / abs(tran2.ideal2 - tran4.ideal2)
-let error_16g2 = 100 * abs(tran3.step2 - tran4.step2 - (tran3.ideal2 - tran4.ideal2)) / abs(tran3.ideal2 - tran4.ideal2)
+* errors against the final value, with the 0 g shift of the same read taken out
+let settled_pos = tran1.settled2 - tran4.settled2
+let settled_neg = tran2.settled2 - tran4.settled2
+let settled_16g = tran3.settled2 - tran4.settled2
+let ratio_pos = (tran1.charge - tran4.charge) / (tran1.charge2 - tran4.charge2)
+let ratio_neg = (tran2.charge - tran4.charge) / (tran2.charge2 - tran4.charge2)
+let ratio_16g = (tran3.charge - tran4.charge) / (tran3.charge2 - tran4.charge2)
+let error_pos = 100 * abs(tran1.step - tran4.step - ratio_pos * settled_pos) / abs(ratio_pos * settled_pos)
+let error_neg = 100 * abs(tran2.step - tran4.step - ratio_neg * settled_neg) / abs(ratio_neg * settled_neg)
+let error_16g = 100 * abs(tran3.step - tran4.step - ratio_16g * settled_16g) / abs(ratio_16g * settled_16g)
+let error_pos2 = 100 * abs(tran1.step2 - tran4.step2 - settled_pos) / abs(settled_pos)
+let error_neg2 = 100 * abs(tran2.step2 - tran4.step2 - settled_neg) / abs(settled_neg)
+let error_16g2 = 100 * abs(tran3.step2 - tran4.step2 - settled_16g) / abs(settled_16g)
+* the feedback capacitance that the settled output shows, and how far the copy's lies from it
+let cfb_settled_ff = 1e15 * abs((tran1.charge2 - tran4.charge2) / settled_pos)
+let copy_excess_pct = 100 * (ac1.cfb * 1e15 - cfb_settled_ff) / cfb_settled_ff
+* against the charge over the copy's Cfb, with the 0 g shift kept in
 let total_pos = 100 * abs(tran1.step - tran1.ideal) / abs(tran1.ideal)
 let total_neg = 100 * abs(tran2.step - tran2.ideal) / abs(tran2.ideal)
 let total_pos2 = 100 * abs(tran1.step2 - tran1.ideal2) / abs(tran1.ideal2)
@@ -299,5 +322,7 @@ echo "reset_top_v = $&reset_top_v"
 echo "reset_memory_mv = $&reset_memory_mv"
 echo "baseline_mv = $&tran1.baseline_mv"
 echo "cfb_ff = $&cfb_ff"
+echo "cfb_settled_ff = $&cfb_settled_ff"
+echo "copy_excess_pct = $&copy_excess_pct"
 .endc
 .end

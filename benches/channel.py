@@ -164,11 +164,12 @@ def deck(mode, periods, corner=None, events=(("x", 1.0, None),), gear=False):
         # gmin leaks about 1 pA off each held summing node and moved a held Vctrl by 1 mV a period.
         # S is a difference of two C2V samples near 0.6 V, so reltol sets its jitter (1.2 mV at 2e-3,
         # 0.13 mV at 1e-4 and at 2e-5). The step runs keep 2e-3 to stay under 1000 time points a
-        # period, and the rest, hold and wake runs, which read mV, use 1e-4. The range run integrates
-        # with gear (--gear), because the trapezoidal rule stopped on "timestep too small" there at
-        # ss_cold, at the same instant with ten times the iteration limit. Gear takes about 30 %
-        # more time points, so the other runs keep the trapezoidal rule. The offset deck (rest) uses
-        # gear too, because one mismatch sample stopped the same way 10 ns into the run.
+        # period, and the rest, hold and wake runs, which read mV, use 1e-4. The range and 1 g step
+        # runs integrate with gear (--gear), because the trapezoidal rule stopped on "timestep too
+        # small" in both at ss_cold, the range run at the same instant with ten times the iteration
+        # limit. Gear takes about 30 % more time points, so the overload run, which ran at every
+        # corner, keeps the trapezoidal rule. The offset deck (rest) uses gear too, because one
+        # mismatch sample stopped the same way 10 ns into the run.
         f".options reltol={2e-3 if mode == 'step' else 1e-4:g} gmin=1e-15" + (" method=gear" if gear or mode == "rest" else ""),
         f".tran 1u {stop:.9g} 0 1u uic",
     ]

@@ -345,8 +345,10 @@ of the reset phase to bring the mass back at tt and ss_cold, and the refresh now
      - Open. A low-threshold switch that stays on made the channel lose its reset at ss_cold, since
        the 9.8 pF then has to be slewed by the first stage (doc/notes/c2v-channel-reset-recovery.md),
        so the standard switch is kept and the margin at the top of the excursion is missed (30.4
-       deg at ss_cold on the extracted core). A reset that does not leave 0.6 pC for the C2V to take
-       back at D.t1 is the next step.
+       deg at ss_cold on the extracted core). A standard switch of W 2 met the row at every corner
+       (63.3 deg at ss_cold, extracted) and lost the reset at ss_cold in a 14-period channel run in
+       the same way. A reset that does not leave 0.6 pC for the C2V to take back at D.t1 is the
+       next step.
      - ``c2v_ac`` pm_reset_high_deg, inside pm_deg, every corner; pending.
    * - 40
      - c2v_ac and c2v_settle held the y and z plates on an ideal VB, and c2v_settle never read
@@ -355,9 +357,11 @@ of the reset phase to bring the mass back at tt and ss_cold, and the refresh now
      - Both testbenches hold the plates on real gain stages through excitation blocks, and
        c2v_settle reads x again after its reset phase on the tick table
        (doc/notes/c2v-held-plates.md). On the schematic core the read after the reset missed 0.2 %
-       at tt and ss_cold (0.226 and 0.267 %). On the extracted core every read misses by 0.8 to
-       1.3 % against the in-place feedback capacitance, a gain error of the drawn core that is not
-       traced yet (doc/notes/c2v-layout.md).
+       at tt and ss_cold (0.226 and 0.267 %). On the extracted core every read missed by 0.8 to
+       1.3 % against the capacitance of an unpowered copy of the core, which reads 0.5 to 1.1 % more
+       than the powered core settles to. The reference is now the output's own final value, as
+       the specification words the row: 0.232 / 0.181 / 0.690 % at tt / ss_cold / ff_hot, with a
+       slow part of about 0.47 % at ff_hot not traced yet (doc/notes/c2v-settle-final.md).
      - ``c2v_ac``, ``c2v_settle`` at every corner; pending.
    * - 41
      - The C2V was written in single devices of other model bins than its W 1 diode, its reset

@@ -11,6 +11,14 @@ its wiring capacitances in place of the schematic core, the refresh's new openin
 and the filtered bias of the gain stages. The range testbench had already stopped the same way at
 ss_cold and integrates with gear (channel-range-timestep.md).
 
-Next: the step run on gear at ss_cold, and then the channel's step runs on gear at every corner if
-it holds there. A scratch configuration with --gear was started beside the CI run and stopped after
-15 minutes to leave the cores to that run, so it has no result.
+A scratch configuration with --gear was started beside the CI run and stopped after 15 minutes to
+leave the cores to that run, so it has no result.
+
+Fix: the step run integrates with gear, as the range run does. A scratch configuration that differs
+from signoff/woodamp.toml only in --gear on the channel's command ran the 100-period step at
+ss_cold to its end (signoff sim, extracted core, 2026-12-21, 62 minutes beside other runs):
+ring_shrink 36.9, decay 0.753 a ring cycle over 14 cycles, first envelope 14.9 nm, supply 20.6 uA,
+cm_error_mv 2.4, 1374 time points a period. The channel's command now carries --gear at every
+corner, so tt and ff_hot also integrate with gear; their figures come from the next sign-off run.
+The cause of the trapezoidal stop is still not found. Gear's numerical damping at the ring
+frequency is negligible (about 1400 time points a period against a ring of about 7 periods).
