@@ -408,3 +408,47 @@ of the reset phase to bring the mass back at tt and ss_cold, and the refresh now
      - Documents follow the sequencer. settle_us now takes the plates from D.t3 to their first
        entry into a 2 % band, 3.6 to 3.8 us.
      - ``kd_tran`` settle_us (printed).
+
+Review of the benches and configurations after the drawing
+----------------------------------------------------------
+
+A review of the landed testbenches and configurations after the core was drawn raised four more
+points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 47
+     - The tick table is written in three places: rtl/sequencer.sv, tools/block_controls.py for
+       the block testbenches, and the PWL sources of c2v_settle. The refresh move had to be carried
+       into each by hand.
+     - major
+     - Open. The sequencer's own testbench around a reference model of the tick table is not built
+       yet; one table that writes the stand-ins and is checked against the RTL belongs with it.
+     - None yet; listed with the sequencer's bench on the pending list.
+   * - 48
+     - c2v_ac sets starting guesses on internal nets of the core, which an extracted netlist
+       might name otherwise.
+     - minor
+     - Accepted. The extracted core keeps the drawn net names (stage1, mirror, fold_mass and the
+       rest are labelled in the layout), and the guesses only start Newton: the testbench gives no
+       figure when the loop's inputs end more than 20 mV apart (op_error_mv).
+     - ``c2v_ac`` op_error_mv.
+   * - 49
+     - signoff/c2v_core.toml names the schematics of the testbench's other blocks a second time,
+       beside signoff/woodamp.toml's library.
+     - minor
+     - Open. Both lists name the same files today.
+     - None.
+   * - 50
+     - The build writes doc/c2v_core_layout.png, a committed file.
+     - minor
+     - Accepted: it is a generated picture committed with its generator (layout/c2v_core.py), and
+       a fresh clone's ``make layout`` leaves it unchanged (2026-12-21).
+     - ``make layout``.

@@ -41,3 +41,29 @@ cfb_settled_ff the capacitance that the settled output shows, and copy_excess_pc
 | offset_mv, 0 g shift (mV) | -1.37 | -1.27 | -3.28 |
 
 The row is met at ss_cold and missed at tt and ff_hot, and stays on the pending list.
+
+## The slow part at ff_hot: vmq
+
+At ff_hot the 8 g read is 0.47 % above its final value at R2.t11 and relaxes to it over about
+10 us. Copies of the ff_hot deck (the run folder's netlist, 8 g and 0 g, 2026-12-21) went on to
+101.75 us, one with the output sampled often and one with every node of the core and the bias
+block sampled at R2.t4, R2.t11 and 1.7, 5.2 and 18.2 us after it:
+
+| after R2.t11 | 0 | 0.75 us | 1.75 us | 3.25 us | 5.25 us | 8.25 us | 13.25 us | 30 us |
+|---|---|---|---|---|---|---|---|---|
+| 8 g minus 0 g output (mV) | -89.946 | -89.866 | -89.781 | -89.693 | -89.621 | -89.569 | -89.539 | -89.531 |
+
+| 8 g minus 0 g (uV) | R2.t4 | R2.t11 | +1.7 us | +5.2 us | +18.2 us |
+|---|---|---|---|---|---|
+| vmq | -27.5 | -31.2 | -18.7 | -6.7 | -0.1 |
+| vm | -28.8 | -32.6 | -19.7 | -7.1 | -0.1 |
+| mass | -28.7 | -32.3 | -19.3 | -6.7 | +0.3 |
+
+No other node of the core or the bias block differs between the two runs by more than 1 uV, but
+for the bias block's buffer tail, which follows vm. So the 8 g read and the reset after it leave
+vmq about 30 uV lower than the 0 g run does, vmq relaxes with the time constant of its filter
+(650 kOhm and 6 pF, 3.6 us by the cell's own comment), and the C2V passes vmq to its output with
+the gain of its feedback factor, about 1 + 5.5 pF / 0.47 pF = 12.6, so 31 uV make about 0.4 mV of
+output. The charge that moves vmq is not traced to one device; the C2V's reference-side input
+transistors (eight fingers of W 17.5 L 0.5, some 0.4 pF from gate to the tail, estimated) and the
+Vm buffer's input on vmq are the candidates, both moved by the mass's excursion in the reset phase.
