@@ -40,7 +40,8 @@ cfb_settled_ff the capacitance that the settled output shows, and copy_excess_pc
 | cfb_settled_ff (fF) | 528.7 | 594.8 | 472.9 |
 | offset_mv, 0 g shift (mV) | -1.37 | -1.27 | -3.28 |
 
-The row is met at ss_cold and missed at tt and ff_hot, and stays on the pending list.
+The clean-clone CI run at 582e048 (2026-12-22) gave the same error_pct at every corner. The row is
+met at ss_cold and missed at tt and ff_hot, and stays on the pending list.
 
 ## The slow part at ff_hot: vmq
 

@@ -19,6 +19,8 @@ from signoff/woodamp.toml only in --gear on the channel's command ran the 100-pe
 ss_cold to its end (signoff sim, extracted core, 2026-12-21, 62 minutes beside other runs):
 ring_shrink 36.9, decay 0.753 a ring cycle over 14 cycles, first envelope 14.9 nm, supply 20.6 uA,
 cm_error_mv 2.4, 1374 time points a period. The channel's command now carries --gear at every
-corner, so tt and ff_hot also integrate with gear; their figures come from the next sign-off run.
+corner, so tt and ff_hot also integrate with gear. The clean-clone CI run at 582e048 (2026-12-22)
+gave ring_shrink 58.96 / 36.88 / 94.67 at tt / ss_cold / ff_hot (50.7 and 101.6 at tt and ff_hot on the
+trapezoidal rule at ac06090), about 1380 time points a period, and 49 to 56 minutes a run.
 The cause of the trapezoidal stop is still not found. Gear's numerical damping at the ring
 frequency is negligible (about 1400 time points a period against a ring of about 7 periods).
