@@ -207,7 +207,9 @@ On 2026-12-22 the targets were run on commit 582e048, each in its own fresh clon
 | `make layout` | ran to its end; build/layout/c2v_core.gds written, doc/c2v_core_layout.png the same as committed |
 | `make wake` | ran to its end: first Vctrl 2.27, 3.35 and 2.74 mV for x, y and z at ss_cold |
 | `make test` | the clean-clone run above (.ci/run calls it) |
-| `make typ`, `make corners`, `make mc SEED=7` | started at 02:03 after the clean-clone run had left the cores; not finished when this table was written |
+| `make typ` | ran to its end (02:03 to 02:54, beside the next two): ring_shrink 58.96 at tt, build/channel_typ.png written |
+| `make corners` | ran to its end (02:03 to 03:00): ring_shrink 58.96 / 36.88 / 94.67 at tt / ss_cold / ff_hot, as in the clean-clone run |
+| `make mc SEED=7` | ran to its end (02:03 to 03:08): both rows met in all four samples, ring_shrink 55.4 to 61.1, supply 26.8 to 30.8 uA |
 
 A 100-period channel run took about 38 minutes on one thread of the present machine before the
 core was drawn (doc/notes/channel-run-time.md).
