@@ -361,7 +361,9 @@ of the reset phase to bring the mass back at tt and ss_cold, and the refresh now
        1.3 % against the capacitance of an unpowered copy of the core, which reads 0.5 to 1.1 % more
        than the powered core settles to. The reference is now the output's own final value, as
        the specification words the row: 0.232 / 0.181 / 0.690 % at tt / ss_cold / ff_hot, with a
-       slow part of about 0.47 % at ff_hot not traced yet (doc/notes/c2v-settle-final.md).
+       slow part of about 0.47 % at ff_hot from vmq (doc/notes/c2v-settle-final.md). That final value
+       is sampled later in the same run, which the project does not allow, so the reference is to
+       move to a separate run.
      - ``c2v_ac``, ``c2v_settle`` at every corner; pending.
    * - 41
      - The C2V was written in single devices of other model bins than its W 1 diode, its reset

@@ -40,6 +40,12 @@ cfb_settled_ff the capacitance that the settled output shows, and copy_excess_pc
 | cfb_settled_ff (fF) | 528.7 | 594.8 | 472.9 |
 | offset_mv, 0 g shift (mV) | -1.37 | -1.27 | -3.28 |
 
+This breaks the project's rule that a final value never comes from later in the same run: the
+0 g run takes out the drift that the rule guards against, but the sample is still in the same run
+as the read. It stands until the reference comes from a separate run or analysis, for example the
+closed-loop gain of a powered copy of the core at low frequency, and the row stays on the pending
+list until then.
+
 The clean-clone CI run at 582e048 (2026-12-22) gave the same error_pct at every corner. The row is
 met at ss_cold and missed at tt and ff_hot, and stays on the pending list.
 
