@@ -7,7 +7,7 @@ C2V settling of a full-range charge step on the read-phase ticks, and of the rea
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 
 * supplies and references
-vsupply supply 0 pwl(0 0 {edge} {vdd})
+vsupply supply 0 dc {vdd} pwl(0 0 {edge} {vdd})
 rsupply supply vdd 10
 vreference reference 0 {vb}
 rreference reference vb 1k
@@ -25,17 +25,17 @@ cvm_load vm 0 3p
 * rst: to R.t2 and from D.t0 to R2.t2; g: plates on the gain-stage outputs (here VB) until R.t0
 * and from D.t3 to R2.t0; m: R.t1 to R.t3 and R2.t1 to R2.t3; vb1: R.t5 to D.t2 and from R2.t5;
 * gnd2: R.t5 to D.t0 and from R2.t5; vb2: D.t1 to D.t2
-vrst rst 0 pwl(0 0 {edge} {vdd} {read+2*tick} {vdd} {read+2*tick+edge} 0
+vrst rst 0 dc 0 pwl(0 0 {edge} {vdd} {read+2*tick} {vdd} {read+2*tick+edge} 0
 + {reset} 0 {reset+edge} {vdd} {read2+2*tick} {vdd} {read2+2*tick+edge} 0)
-vg g 0 pwl(0 0 {edge} {vdd} {read} {vdd} {read+edge} 0
+vg g 0 dc 0 pwl(0 0 {edge} {vdd} {read} {vdd} {read+edge} 0
 + {reset+3*tick} 0 {reset+3*tick+edge} {vdd} {read2} {vdd} {read2+edge} 0)
-vm_line m 0 pwl(0 0 {read+tick} 0 {read+tick+edge} {vdd} {read+3*tick} {vdd} {read+3*tick+edge} 0
+vm_line m 0 dc 0 pwl(0 0 {read+tick} 0 {read+tick+edge} {vdd} {read+3*tick} {vdd} {read+3*tick+edge} 0
 + {read2+tick} 0 {read2+tick+edge} {vdd} {read2+3*tick} {vdd} {read2+3*tick+edge} 0)
-vvb1 vb1 0 pwl(0 0 {read+5*tick} 0 {read+5*tick+edge} {vdd} {reset+2*tick} {vdd} {reset+2*tick+edge} 0
+vvb1 vb1 0 dc {vdd} pwl(0 0 {read+5*tick} 0 {read+5*tick+edge} {vdd} {reset+2*tick} {vdd} {reset+2*tick+edge} 0
 + {read2+5*tick} 0 {read2+5*tick+edge} {vdd})
-vgnd2 gnd2 0 pwl(0 0 {read+5*tick} 0 {read+5*tick+edge} {vdd} {reset} {vdd} {reset+edge} 0
+vgnd2 gnd2 0 dc {vdd} pwl(0 0 {read+5*tick} 0 {read+5*tick+edge} {vdd} {reset} {vdd} {reset+edge} 0
 + {read2+5*tick} 0 {read2+5*tick+edge} {vdd})
-vvb2 vb2 0 pwl(0 0 {reset+tick} 0 {reset+tick+edge} {vdd} {reset+2*tick} {vdd} {reset+2*tick+edge} 0)
+vvb2 vb2 0 dc 0 pwl(0 0 {reset+tick} 0 {reset+tick+edge} {vdd} {reset+2*tick} {vdd} {reset+2*tick+edge} 0)
 vlow low 0 0
 
 * x excitation and plates; the transducer's capacitances change per run (alter)
@@ -52,14 +52,14 @@ cwire_plate2 plate2 0 40f
 * their plates sit on VB from tick 2. y takes its stage at tick 3 of phase 7 and z at tick 3 of
 * phase 9. The CMFB refresh runs from tick 3 to tick 11 of every reset phase after the forced
 * state, phase 11 (D) included.
-vforce force 0 pwl(0 0 {edge} {vdd} {72*tick} {vdd} {72*tick+edge} 0)
-vref ref 0 pwl(0 0 {87*tick} 0 {87*tick+edge} {vdd} {95*tick} {vdd} {95*tick+edge} 0
+vforce force 0 dc 0 pwl(0 0 {edge} {vdd} {72*tick} {vdd} {72*tick+edge} 0)
+vref ref 0 dc 0 pwl(0 0 {87*tick} 0 {87*tick+edge} {vdd} {95*tick} {vdd} {95*tick+edge} 0
 + {111*tick} 0 {111*tick+edge} {vdd} {119*tick} {vdd} {119*tick+edge} 0
 + {reset+3*tick} 0 {reset+3*tick+edge} {vdd} {reset+11*tick} {vdd} {reset+11*tick+edge} 0)
-vvb_y vb_y 0 pwl(0 0 {2*tick} 0 {2*tick+edge} {vdd} {87*tick} {vdd} {87*tick+edge} 0)
-vg_y g_y 0 pwl(0 0 {87*tick} 0 {87*tick+edge} {vdd})
-vvb_z vb_z 0 pwl(0 0 {2*tick} 0 {2*tick+edge} {vdd} {111*tick} {vdd} {111*tick+edge} 0)
-vg_z g_z 0 pwl(0 0 {111*tick} 0 {111*tick+edge} {vdd})
+vvb_y vb_y 0 dc 0 pwl(0 0 {2*tick} 0 {2*tick+edge} {vdd} {87*tick} {vdd} {87*tick+edge} 0)
+vg_y g_y 0 dc {vdd} pwl(0 0 {87*tick} 0 {87*tick+edge} {vdd})
+vvb_z vb_z 0 dc 0 pwl(0 0 {2*tick} 0 {2*tick+edge} {vdd} {111*tick} {vdd} {111*tick+edge} 0)
+vg_z g_z 0 dc {vdd} pwl(0 0 {111*tick} 0 {111*tick+edge} {vdd})
 
 * y and z plates on their gain stages, trim code 10000
 * The derivative's Cs already sits on the C2V output as the load below, so these copies give
@@ -100,37 +100,43 @@ cfloat_z float_z 0 20f
 rfloat_z float_z 0 1g
 cwire out 0 50f
 
-* unpowered copy of the core, for the capacitance between its output and the mass
-* Printed beside the figures only: the drawn core adds wiring between out and mass to Cfb, but
-* the copy's floating internal nodes also follow its output, so it reads a little more than the
-* powered core settles to (534.7 fF against 529.1 fF at tt, doc/notes/c2v-settle-final.md).
-vfeedback_out feedback_out 0 0 ac 1
-vfeedback_mass feedback_mass 0 0
-xfeedback_copy 0 0 feedback_mass feedback_out 0 0 0 c2v_core
+* The reference analysis: the sources above hold their DC values, the state at the end of a read
+* (R.t5 to R.t11: supply up, reset open, x plate 1 on VB and plate 2 on ground, y and z on their
+* stages), while each transient run starts from its PWL value at time 0. rdc_path gives the mass a
+* DC level for that operating point only and is opened before the transient runs; idrive puts a
+* small-signal charge on the mass and carries no current in the transient.
+rdc_path out mass 10g
+idrive 0 mass dc 0 ac 1
 
 .control
-* feedback capacitance at this corner, from the copy's admittance at 1 MHz with the mass held
-ac lin 1 1meg 1meg
-let cfb = abs(imag(i(vfeedback_mass))) / (2 * pi * 1e6)
+* The settled charge gain of the powered core, from a separate small-signal analysis at the end of
+* a read: with a current I into the mass the output is -I/Y, and at frequencies far below the
+* core's dominant pole the open-loop gain A is real, so Im(Y)/w = Cfb + (Cfb + Cmass)/A. That is
+* the capacitance which a charge step sees once the read has settled; rdc_path only adds to Re(Y).
+* 1 Hz and 10 Hz agree when A is real there.
+ac dec 1 1 10
+let yeff = -1 / v(out)
+let cfb_vec = imag(yeff) / (2 * pi * real(frequency))
+let cfb = cfb_vec[0]
+let cfb_10hz = cfb_vec[1]
+alter rdc_path = 1e20
 
 * One run for each x displacement, held through both reads: 8 g of either sign, 16 g, and 0 g.
 * Every sample is read 5 ns before the edge that ends it, the baseline at R.t4 and the signal
-* at R.t11 of each read. After R2.t11 nothing switches, so the second read goes on, and its
-* output 10 us later is its final value. The error is taken against that final value: for the
-* second read directly, for the first read scaled by the charge that the x plates moved in each
-* read (the two differ by less than 0.01 %).
+* at R.t11 of each read. The charge that the x plates moved between the two, over the settled
+* capacitance of the analysis above, is the final value that the read settles to.
 * The read step takes about 0.6 pC from VB through its 1 kOhm source, and the dip reaches
 * vmq through the divider, so every read moves by a few millivolts whatever its sign, and the
 * output drifts by the same amount in every run while the read lasts. The 0 g run measures both,
-* which CDS and the derivative remove, and they are taken out of the step and of its final value.
-* offset_mv prints the shift, and error_total_pct keeps it in against the charge over the copy's
-* Cfb.
+* which CDS and the derivative remove, and they are taken out of each step: the error is the step
+* less the 0 g step, against the final value of the charge less the 0 g charge. offset_mv prints
+* the shift, and error_total_pct keeps it in.
 save v(out) v(plate1) v(plate2) v(vmq)
 
 * 8 g
 alter cplate1 = 0.531e-12
 alter cplate2 = 0.459e-12
-tran 2n 81.8u
+tran 2n 71.8u
 meas tran baseline find v(out) at=57.402452u
 meas tran signal find v(out) at=60.643193u
 meas tran plate1_baseline find v(plate1) at=57.402452u
@@ -150,20 +156,18 @@ meas tran low2 min v(out) from=68.513564u to=71.754305u
 meas tran vmq_read find v(vmq) at=57.402452u
 meas tran reset_top max v(out) from=61.111156u to=67.587638u
 meas tran reset_end find v(out) at=67.587638u
-meas tran final2 find v(out) at=81.754305u
 let charge = 0.531e-12 * (plate1_signal - plate1_baseline) + 0.459e-12 * (plate2_signal - plate2_baseline)
 let charge2 = 0.531e-12 * (plate1_signal2 - plate1_baseline2) + 0.459e-12 * (plate2_signal2 - plate2_baseline2)
 let ideal = -charge / ac1.cfb
 let ideal2 = -charge2 / ac1.cfb
 let step = signal - baseline
 let step2 = signal2 - baseline2
-let settled2 = final2 - baseline2
 let baseline_mv = 1000 * (baseline - vmq_read)
 
 * -8 g
 alter cplate1 = 0.459e-12
 alter cplate2 = 0.531e-12
-tran 2n 81.8u
+tran 2n 71.8u
 meas tran baseline find v(out) at=57.402452u
 meas tran signal find v(out) at=60.643193u
 meas tran plate1_baseline find v(plate1) at=57.402452u
@@ -183,20 +187,18 @@ meas tran low2 min v(out) from=68.513564u to=71.754305u
 meas tran vmq_read find v(vmq) at=57.402452u
 meas tran reset_top max v(out) from=61.111156u to=67.587638u
 meas tran reset_end find v(out) at=67.587638u
-meas tran final2 find v(out) at=81.754305u
 let charge = 0.459e-12 * (plate1_signal - plate1_baseline) + 0.531e-12 * (plate2_signal - plate2_baseline)
 let charge2 = 0.459e-12 * (plate1_signal2 - plate1_baseline2) + 0.531e-12 * (plate2_signal2 - plate2_baseline2)
 let ideal = -charge / ac1.cfb
 let ideal2 = -charge2 / ac1.cfb
 let step = signal - baseline
 let step2 = signal2 - baseline2
-let settled2 = final2 - baseline2
 let baseline_mv = 1000 * (baseline - vmq_read)
 
 * 16 g
 alter cplate1 = 0.567e-12
 alter cplate2 = 0.423e-12
-tran 2n 81.8u
+tran 2n 71.8u
 meas tran baseline find v(out) at=57.402452u
 meas tran signal find v(out) at=60.643193u
 meas tran plate1_baseline find v(plate1) at=57.402452u
@@ -216,20 +218,18 @@ meas tran low2 min v(out) from=68.513564u to=71.754305u
 meas tran vmq_read find v(vmq) at=57.402452u
 meas tran reset_top max v(out) from=61.111156u to=67.587638u
 meas tran reset_end find v(out) at=67.587638u
-meas tran final2 find v(out) at=81.754305u
 let charge = 0.567e-12 * (plate1_signal - plate1_baseline) + 0.423e-12 * (plate2_signal - plate2_baseline)
 let charge2 = 0.567e-12 * (plate1_signal2 - plate1_baseline2) + 0.423e-12 * (plate2_signal2 - plate2_baseline2)
 let ideal = -charge / ac1.cfb
 let ideal2 = -charge2 / ac1.cfb
 let step = signal - baseline
 let step2 = signal2 - baseline2
-let settled2 = final2 - baseline2
 let baseline_mv = 1000 * (baseline - vmq_read)
 
 * 0 g
 alter cplate1 = 0.495e-12
 alter cplate2 = 0.495e-12
-tran 2n 81.8u
+tran 2n 71.8u
 meas tran baseline find v(out) at=57.402452u
 meas tran signal find v(out) at=60.643193u
 meas tran plate1_baseline find v(plate1) at=57.402452u
@@ -249,33 +249,22 @@ meas tran low2 min v(out) from=68.513564u to=71.754305u
 meas tran vmq_read find v(vmq) at=57.402452u
 meas tran reset_top max v(out) from=61.111156u to=67.587638u
 meas tran reset_end find v(out) at=67.587638u
-meas tran final2 find v(out) at=81.754305u
 let charge = 0.495e-12 * (plate1_signal - plate1_baseline) + 0.495e-12 * (plate2_signal - plate2_baseline)
 let charge2 = 0.495e-12 * (plate1_signal2 - plate1_baseline2) + 0.495e-12 * (plate2_signal2 - plate2_baseline2)
 let ideal = -charge / ac1.cfb
 let ideal2 = -charge2 / ac1.cfb
 let step = signal - baseline
 let step2 = signal2 - baseline2
-let settled2 = final2 - baseline2
 let baseline_mv = 1000 * (baseline - vmq_read)
 
-* errors against the final value, with the 0 g shift of the same read taken out
-let settled_pos = tran1.settled2 - tran4.settled2
-let settled_neg = tran2.settled2 - tran4.settled2
-let settled_16g = tran3.settled2 - tran4.settled2
-let ratio_pos = (tran1.charge - tran4.charge) / (tran1.charge2 - tran4.charge2)
-let ratio_neg = (tran2.charge - tran4.charge) / (tran2.charge2 - tran4.charge2)
-let ratio_16g = (tran3.charge - tran4.charge) / (tran3.charge2 - tran4.charge2)
-let error_pos = 100 * abs(tran1.step - tran4.step - ratio_pos * settled_pos) / abs(ratio_pos * settled_pos)
-let error_neg = 100 * abs(tran2.step - tran4.step - ratio_neg * settled_neg) / abs(ratio_neg * settled_neg)
-let error_16g = 100 * abs(tran3.step - tran4.step - ratio_16g * settled_16g) / abs(ratio_16g * settled_16g)
-let error_pos2 = 100 * abs(tran1.step2 - tran4.step2 - settled_pos) / abs(settled_pos)
-let error_neg2 = 100 * abs(tran2.step2 - tran4.step2 - settled_neg) / abs(settled_neg)
-let error_16g2 = 100 * abs(tran3.step2 - tran4.step2 - settled_16g) / abs(settled_16g)
-* the feedback capacitance that the settled output shows, and how far the copy's lies from it
-let cfb_settled_ff = 1e15 * abs((tran1.charge2 - tran4.charge2) / settled_pos)
-let copy_excess_pct = 100 * (ac1.cfb * 1e15 - cfb_settled_ff) / cfb_settled_ff
-* against the charge over the copy's Cfb, with the 0 g shift kept in
+* errors against the final value, with the 0 g read taken out of the step and of the charge
+let error_pos = 100 * abs(tran1.step - tran4.step - (tran1.ideal - tran4.ideal)) / abs(tran1.ideal - tran4.ideal)
+let error_neg = 100 * abs(tran2.step - tran4.step - (tran2.ideal - tran4.ideal)) / abs(tran2.ideal - tran4.ideal)
+let error_16g = 100 * abs(tran3.step - tran4.step - (tran3.ideal - tran4.ideal)) / abs(tran3.ideal - tran4.ideal)
+let error_pos2 = 100 * abs(tran1.step2 - tran4.step2 - (tran1.ideal2 - tran4.ideal2)) / abs(tran1.ideal2 - tran4.ideal2)
+let error_neg2 = 100 * abs(tran2.step2 - tran4.step2 - (tran2.ideal2 - tran4.ideal2)) / abs(tran2.ideal2 - tran4.ideal2)
+let error_16g2 = 100 * abs(tran3.step2 - tran4.step2 - (tran3.ideal2 - tran4.ideal2)) / abs(tran3.ideal2 - tran4.ideal2)
+* against the final value of the charge alone, with the 0 g shift kept in
 let total_pos = 100 * abs(tran1.step - tran1.ideal) / abs(tran1.ideal)
 let total_neg = 100 * abs(tran2.step - tran2.ideal) / abs(tran2.ideal)
 let total_pos2 = 100 * abs(tran1.step2 - tran1.ideal2) / abs(tran1.ideal2)
@@ -298,6 +287,7 @@ let out_16g_min_v = min(tran3.low, tran3.low2)
 let reset_top_v = max(max(tran1.reset_top, tran2.reset_top), max(tran3.reset_top, tran4.reset_top))
 let reset_memory_mv = 1000 * max(abs(tran1.reset_end - tran4.reset_end), abs(tran2.reset_end - tran4.reset_end))
 let cfb_ff = ac1.cfb * 1e15
+let cfb_10hz_ff = ac1.cfb_10hz * 1e15
 echo "error_pct = $&error_pct"
 echo "error_first_pct = $&error_first"
 echo "error_second_pct = $&error_second"
@@ -322,7 +312,6 @@ echo "reset_top_v = $&reset_top_v"
 echo "reset_memory_mv = $&reset_memory_mv"
 echo "baseline_mv = $&tran1.baseline_mv"
 echo "cfb_ff = $&cfb_ff"
-echo "cfb_settled_ff = $&cfb_settled_ff"
-echo "copy_excess_pct = $&copy_excess_pct"
+echo "cfb_10hz_ff = $&cfb_10hz_ff"
 .endc
 .end

@@ -98,14 +98,17 @@ xtin preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=
 
 * VB/2 divider, its own resistance and cvmq make the vmq filter
 * n-well on vb, so that VB ahead of vdd forward-biases no junction
-* W = 10, at W = 2 its on resistance put vmq 0.7 mV low
-xdsw vbs pd vb vb sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* 1.3 MOhm each, 0.46 uA from VB and 650 kOhm behind cvmq
-* 5800 um2 a resistor holds the ratio to 0.11 mV sigma at vmq
-xrtop vbs vmq vss sky130_fd_pr__res_high_po w=1.2 l=4855
-xrbot vmq vss vss sky130_fd_pr__res_high_po w=1.2 l=4855
-* 6 pF, 3.6 us with the divider. A slower filter would be quieter but miss the start-up time.
-xcvmq vmq vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+* four W 10 units for the divider's 1.84 uA, which keeps its drop near the 0.14 mV of one unit
+* at 0.46 uA (at W = 2 and 0.46 uA its on resistance put vmq 0.7 mV low)
+xdsw vbs pd vb vb sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* 325 kOhm each, 1.84 uA from VB and 163 kOhm behind cvmq; W 2.4 keeps the 5800 um2 a resistor
+* that holds the ratio to 0.11 mV sigma at vmq
+xrtop vbs vmq vss sky130_fd_pr__res_high_po w=2.4 l=2427.5
+xrbot vmq vss vss sky130_fd_pr__res_high_po w=2.4 l=2427.5
+* 24 pF, four 6 pF units: 3.6 us with the divider, as the start-up time allows, and a quarter of
+* the voltage that a read's kick leaves on vmq, and of the kT/C, of one unit behind 650 kOhm
+* (doc/notes/c2v-settle-final.md)
+xcvmq vmq vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 m=4
 
 * Vm buffer, 0.5 uA tail and 0.5 uA output
 xbt tail vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -359,12 +359,15 @@ of the reset phase to bring the mass back at tt and ss_cold, and the refresh now
        (doc/notes/c2v-held-plates.md). On the schematic core the read after the reset missed 0.2 %
        at tt and ss_cold (0.226 and 0.267 %). On the extracted core every read missed by 0.8 to
        1.3 % against the capacitance of an unpowered copy of the core, which reads 0.5 to 1.1 % more
-       than the powered core settles to. The reference is now the output's own final value, as
-       the specification words the row: 0.232 / 0.181 / 0.690 % at tt / ss_cold / ff_hot, with a
-       slow part of about 0.47 % at ff_hot from vmq (doc/notes/c2v-settle-final.md). That final value
-       is sampled later in the same run, which the project does not allow, so the reference is to
-       move to a separate run.
-     - ``c2v_ac``, ``c2v_settle`` at every corner; pending.
+       than the powered core settles to. A later sample of the same run then served as the final
+       value, which the project does not allow and which hid part of the error. The final value now
+       comes from a separate small-signal analysis of the powered circuit at the end of a read (the
+       settled capacitance, 531.4 fF at tt). Against it the old bias block missed by 0.54 % at tt
+       and 0.36 % at ff_hot: each read and reset left vmq tens of microvolts off, relaxing through
+       its 650 kOhm and 6 pF filter into the next read. With the divider at a quarter of its
+       resistance behind four times the capacitance the row is met at every corner (0.164 / 0.121
+       / 0.121 %, doc/notes/c2v-settle-final.md).
+     - ``c2v_ac``, ``c2v_settle`` at every corner.
    * - 41
      - The C2V was written in single devices of other model bins than its W 1 diode, its reset
        capacitor was one 70 um plate, and 0.8 uA folded at ff_hot.

@@ -156,13 +156,15 @@ D.t2 stored that kick and let the held common mode move by 84 mV at ff_hot in th
 The C2V core is drawn (`make layout`, a klayout.db script), and signoff/c2v_core.toml judges the
 drawn core alone with DRC, LVS, extraction and its margin row on the extracted netlist. Its
 testbenches hold the y and z plates on real gain stages, read once more after a reset phase, and
-take the reset margin with the output at the top of its reset excursion. Two C2V rows are missed
+take the reset margin with the output at the top of its reset excursion. One C2V row is missed
 there. The reset compensation's switch nearly opens at 0.77 V at ss_cold; a switch of twice the
 width met the margin but lost the channel's reset at ss_cold (doc/notes/c2v-channel-reset-recovery.md).
-c2v_settle judges each read against the output's own final value, as the specification words the
-row, and misses at tt and ff_hot: an 8 g read and the reset after it leave vmq about 30 uV apart from
-a 0 g read, vmq relaxes through its 3.6 us filter during the next read, and the C2V passes it to its
-output about twelve times (doc/notes/c2v-settle-final.md).
+c2v_settle judges each read against its final value, which a separate small-signal analysis of
+the powered circuit at the end of a read gives as the settled capacitance. Against it the old vmq
+filter (650 kOhm, 6 pF) missed: each read and reset left vmq tens of microvolts off into the next
+read, and the C2V passes vmq about twelve times to its output. The filter is now a quarter of the
+resistance behind four times the capacitance, with the same time constant, and the row is met
+(doc/notes/c2v-settle-final.md).
 
 ![C2V core layout](doc/c2v_core_layout.png)
 
