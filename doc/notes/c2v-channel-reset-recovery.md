@@ -20,3 +20,23 @@ W 1 in the same run), and y and z, at rest, moved by 3 to 7 nm (0.5 nm with W 1)
 conductance at the top of the reset excursion and its drop-out during the plate kick cannot both be
 had from its width, so W 1 stays and the row stays open. This is the second attempt on the row,
 after the low-threshold switch.
+
+## A smaller nulling resistor (2026-12-22)
+
+The switch's resistance at 0.77 V adds to the 33 kOhm nulling resistor in series with the 9.8 pF,
+so a smaller nulling resistor would lower the total while the switch, and with it the drop-out that
+the channel's reset needs, stays as it is. c2v_ac on the schematic core (signoff sim in a scratch
+copy, 2026-12-22), the reset margin with the output at 0.77 V and at the rest level:
+
+| nulling resistor | tt, 0.77 V / rest | ss_cold, 0.77 V / rest | ff_hot, 0.77 V / rest |
+|---|---|---|---|
+| L 34, 33 kOhm (as drawn) | 73.1 / 78.3 | 35.2 / 83.3 | 71.8 / 73.8 |
+| L 17 | 80.5 / 77.1 | 38.3 / 82.5 | 78.7 / 77.7 |
+| L 8 | 59.2 / 54.5 | 40.3 / 63.9 | 55.5 / 54.3 |
+
+At ss_cold the margin at 0.77 V gains only 5 deg while the rest-level margins at tt and ff_hot fall
+below 55, so the switch's own resistance, not the resistor, sets the margin there. The resistor
+stays at L 34. This is the third attempt on the row. What is left is to keep the output from
+reaching 0.77 V: a reset phase in which the plates' return to VB does not put 0.6 pC on the mass
+through the C2V, for example the mass held on vm by its own switch over D.t1, which changes the
+tick table.
