@@ -103,8 +103,8 @@ cwire out 0 50f
 * The reference analysis: the sources above hold their DC values, the state at the end of a read
 * (R.t5 to R.t11: supply up, reset open, x plate 1 on VB and plate 2 on ground, y and z on their
 * stages), while each transient run starts from its PWL value at time 0. rdc_path gives the mass a
-* DC level for that operating point only and is opened before the transient runs; idrive puts a
-* small-signal charge on the mass and carries no current in the transient.
+* DC level for that operating point only and is opened before the transient runs; idrive drives a
+* small-signal current into the mass and carries none in the transient.
 rdc_path out mass 10g
 idrive 0 mass dc 0 ac 1
 
